@@ -1,0 +1,233 @@
+Design review
+=============
+
+The dac16 block is a 16-element NMOS-only NRZ current-steering DAC that
+feeds the first active-RC integrator of a 3.3 V continuous-time delta-sigma
+modulator. The ainpad block is the analog input pad with its ESD clamps,
+series resistor and a 4:1 thick-oxide mux. This page holds the findings
+against that design. Each finding gives the case that fails, its severity,
+the fix or the reason there is none, and the test, bench row or fault entry
+that covers it. Where that item is not built yet, you will find the key of
+the open item in the pending list instead, and the key leaves the list when
+its item is met or built.
+
+Findings of the plan
+--------------------
+
+These are the findings of the design review of the plan, sections R1 to R9.
+Their figures come from hand calculation and from simulation without
+extraction, because the benches of the project are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 7 30 27 22
+
+   * - ID
+     - Title
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - The cascode fault cannot fail the compliance row
+     - high
+     - At code 16 with OUTP swept from 1.2 V to 2.1 V, halving the cascode
+       L from 1 um to 0.5 um leaves the full-scale change at 0.037 % to
+       0.15 % over the corners, at least 3.7 times under the 0.5 % limit.
+       The long current source (L near 11 um) gives enough output
+       resistance alone, and the lower VGS of the shorter cascode raises the
+       drain of the current source by 0.1 V to 0.17 V.
+     - There is no design fix, because the fault would bite only on a
+       starved current source. The fault against the compliance row stays
+       in as a listed miss with this analysis. The same patch is planted
+       again against the fs_gain row (full scale within 0.25 % of
+       16 x IREF), where it moves full scale by +0.4 % to +0.6 %. Both
+       entries rebuild the GDS and netlists from ``design/sizes.json``.
+     - ``dac16:faults:cascode_l_halved`` (listed miss),
+       ``unbuilt:fault:cascode_l_halved`` and
+       ``unbuilt:fault:cascode_l_halved_gain`` against
+       ``dac16:spec:fs_gain``. The test that the patched build carries
+       L = 0.5 um on every cascode is held open by the same two fault keys.
+   * - R2
+     - Least W L alone picks a current source that cannot conduct
+     - high
+     - Under the square law the predicted sigma depends on L only, so the
+       least W L is W = 0.42 um, L = 11 um (4.6 um2). It meets 0.41 % at
+       every corner but needs VGS = 4.31 V and vdsat = 2.80 V at ss, above
+       the 3.0 V supply. An ideal IREF source in the bench would force the
+       node there and hide the fault.
+     - The sizing tool bounds vdsat to 0.65 V and V(IREF) to VDD - 0.4 V at
+       ss, then minimises W L over every corner. The mismatch then binds at
+       ff (-40 C).
+     - A sizing unit test whose unbounded optimum breaks headroom, and the
+       V(IREF) at ss printed by the tool (``unbuilt:sizing:pelgrom``).
+   * - R3
+     - The pulse figure reads the static error of the mirror
+     - medium
+     - A plain diode reference copies 9.73 uA to 9.94 uA (-0.6 % to
+       -2.7 %). Taken against the nominal 10 uA x 20 ns, ideal edges read up
+       to -2.7 % and fail the 1 % row, and a +1 % copy error can mask a -2 %
+       edge error. A window that closes at the falling crossing of D adds
+       -t_d / T.
+     - The figure is taken against the settled current of the same element
+       in the same run. The window opens 5 ns before D rises and closes
+       10 ns after D falls, and the static baseline is subtracted. The
+       reference replica is cascoded like the elements.
+     - Unit tests on synthetic pulses. A pulse 2 % low with ideal edges
+       must read 0 %, 0.2 ns of extra fall delay must read +1.0 %, and a
+       truncated window must fail (``dac16:spec:charge_asymmetry``).
+   * - R4
+     - The pulse and step rows were measured at 1.65 V only
+     - medium
+     - At ss the on-switch drops 0.08 V at 1.2 V output, sits at its
+       saturation edge at 1.65 V and saturates at 2.1 V (0.51 V drop).
+       There the common source node follows the driver crossing, and its
+       dip can carry about 3 fC (5 fF x 0.6 V) against the 2 fC limit.
+     - The charge_asymmetry, pulse_check and settling rows run at vout of
+       1.2 V, 1.65 V and 2.1 V at every corner.
+     - Those three rows in every sign-off run
+       (``dac16:spec:charge_asymmetry``, ``dac16:spec:pulse_check``,
+       ``dac16:spec:settling``).
+   * - R5
+     - The numpy check tolerance was half the row limit
+     - medium
+     - With a tolerance of 0.5 % of Q (1 fC), a ``.measure`` bug that
+       doubles a true 0.4 % to 0.8 %, or turns 0.2 % into -0.2 %, still
+       passes the check.
+     - Both methods integrate the same samples with the trapezoid rule, and
+       the pulse_check row bounds their difference at 0.01 % of the unit
+       charge.
+     - The pulse_check row (``dac16:spec:pulse_check``), and a unit test
+       that doubles the measured charge of a 0.4 % waveform and must fail
+       (``unbuilt:check:pulse_numpy``).
+   * - R6
+     - The MC against Pelgrom band missed its own expected ratio
+     - medium
+     - The gm/Id of the PDK models is 0.87 to 0.94 times 2 / (VGS - VT),
+       and element 0 over the mean of 16 adds a factor of
+       sqrt(15/16) = 0.968. A correct design then reads about 0.84 of the
+       formula at ss and fails the old lower bound of 0.7 in about one seed
+       set in 13. A tool that takes the pair constant (11.6 mV um) reads
+       0.69 or 1.37 and still lands inside the old band of 0.7 to 1.4 in
+       40 % to 60 % of seed sets. The sizing margin of 1.23 was labelled
+       95 % but is nearer 97.5 %.
+     - The prediction uses the simulated gm/Id and the sqrt(15/16) factor.
+       The band is 0.78 to 1.22, the two-sided 95 % interval of a 40-sample
+       sigma, and the sizing target is 0.5 % / 1.18 = 0.42 %.
+     - Unit tests just inside and just outside each bound in both
+       directions, and one with the pair constant that must fail
+       (``unbuilt:check:mc_vs_pelgrom``). The sizing target is held open by
+       ``unbuilt:sizing:pelgrom``.
+   * - R7
+     - RC extraction on cells without MOS devices
+     - medium
+     - Magic's resistance extraction can fail on diodes and on cells with no
+       MOS device. The ring test instance has no MOS device and every pad
+       channel has diodes. A pex step that cannot run fails the whole
+       sign-off run.
+     - Extraction is "rc" for the DAC and its sub-cells and "c" for the ring
+       test instance and the clamp cells, with the reason written beside
+       each in the configuration.
+     - On the DAC side the unit element ``dac16_unit`` is extracted with
+       "rc" in every dac16 sign-off run. The ring test instance comes with
+       the prims configuration, which is not written yet, and the clamp
+       cells with the pad channel (``unbuilt:ainpad:pad_channel``). Each
+       gets a ``signoff extract`` run when it is built.
+   * - R8
+     - CI time had no budget and signed off twice
+     - medium
+     - About 190 ngspice runs at about 8 s of model loading each cost
+       28 CPU-minutes a pass. With both ``make`` and ``.ci/run`` signing
+       off, that doubles and comes near the 60-minute limit on two cores
+       before DRC, LVS and the faults.
+     - ``make`` builds only, ``make signoff`` runs each configuration once,
+       and ``.ci/run`` calls each of them once. The README records the
+       measured time of each CI step.
+     - The README's table of measured CI step times, measured again on
+       every change that adds runs, and the split of ``make`` (build only)
+       and ``make signoff`` (one run a configuration).
+   * - R9
+     - No designed path for a positive pad-to-VSS zap
+     - medium
+     - Nothing in the block clamps VDD to VSS, so the VDD diode can only
+       pass current into an unclamped rail, and the pw2nd diode conducts
+       only near its 11.7 V breakdown. The transmission gate behind the
+       resistor then sees about 11 V across its 5 V gate oxide.
+     - A secondary diode pair is placed after the series resistor, and the
+       datasheet names the rail clamp as part of the pad ring.
+     - A current-pulse run on the extracted pad channel outside CI that
+       records the worst gate-to-drain voltage of the transmission gate
+       (``unbuilt:study:pad_esd_stress``, with its pass limits under S2).
+       The secondary diodes are held open by
+       ``unbuilt:ainpad:pad_channel``.
+
+Further cases
+-------------
+
+A second reading of the plan found four more cases. They were found by
+reading alone, and nothing has been simulated for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 8 14
+
+   * - ID
+     - Case
+     - Affects
+     - Rule adopted
+     - Status
+     - Pending key
+   * - S1
+     - Common-mode sink current. The 16 elements sink 160 uA in total at
+       every code, so each output sinks 80 uA DC at mid code from a virtual
+       ground of the first integrator, which its feedback capacitor cannot
+       carry. Input resistors sized for a full scale of +/-80 uA (about
+       20.6 kohm) supply only about 22 uA from a 1.65 V input common mode
+       into a 1.2 V virtual ground. Every DAC bench holds the outputs with
+       sources, so no DAC row can see this.
+     - The port table of dac16 and the first integrator of the loop filter
+     - The port table of dac16 states that OUTP and OUTN together sink
+       16 x IREF (160 uA) at every code, 80 uA each at mid code. The loop
+       filter must source that current at each virtual ground through a
+       pull-up whose noise, matching, capacitance and supply current are
+       budgeted in the loop filter.
+     - Not built yet
+     - ``unbuilt:later:loop_filter``
+   * - S2
+     - ESD stress level and pass limits. The ainpad rows (input capacitance,
+       mux on-resistance and leakage) all improve as the clamps shrink, so
+       a channel with tiny clamps passes every one of them.
+     - Clamp, resistor and metal sizing of the pad channel
+     - The pad channel is designed for a 2 kV human-body model zap (about
+       1.33 A peak through 1.5 kohm), with a rail clamp assumed in the pad
+       ring. The current-pulse run fails when the gate-to-drain voltage of
+       the transmission gate exceeds the thick-oxide rating, or when the
+       current per um of diode perimeter, resistor width or metal width
+       exceeds the limits stated by the PDK.
+     - Not built yet
+     - ``unbuilt:study:pad_esd_stress``
+   * - S3
+     - Edge time of D. D is specified only as 0 V / VDD. With a driver
+       threshold at 40 % of VDD, 1 ns edges lengthen the pulse by about
+       0.2 ns, which is 1 % of the 20 ns period and the whole
+       charge-asymmetry limit.
+     - The charge_asymmetry and settling rows, the drivers and the
+       quantizer output latches
+     - The port table of dac16 gives a maximum rise and fall time of D
+       (10 % to 90 %) of 0.5 ns. The pulse and step benches run at that
+       edge time and at a fast edge, and the quantizer latches are held to
+       it.
+     - Not built yet (drivers, pulse and step benches)
+     - ``dac16:spec:charge_asymmetry``
+   * - S4
+     - Ring check blind to a ring that was never drawn. The ring check takes
+       the expected rings from the manifest of the generator, so a ring
+       whose ``guard_ring()`` call is dropped leaves neither geometry nor a
+       manifest entry, and the check has nothing to fail.
+     - The ring check and its planted faults
+     - Each block keeps a hand-written list of required rings, with the net
+       of each and the devices it must enclose. The check fails when a
+       listed ring is missing from the GDS, and a planted fault leaves out
+       a whole ring.
+     - Not built yet
+     - ``unbuilt:check:ring_closed_tapped``

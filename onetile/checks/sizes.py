@@ -1,0 +1,165 @@
+"""Schematic sizes against design/sizes.json"""
+
+import re
+from dataclasses import dataclass, field
+
+TOLERANCE = 0.01
+
+# Map gate nets to rows of sizes.json
+GATE_ROLES = {
+    "dac16_unit": {
+        "VBN": "source",
+        "VCAS": "cascode",
+        "SWP": "switch",
+        "SWN": "switch",
+    },
+}
+
+PARAMETER = re.compile(r"""(\w+)\s*=\s*('[^']*'|"[^"]*"|\{[^}]*\}|\S+)""")
+
+
+@dataclass
+class Element:
+    name: str
+    nets: list
+    model: str
+    parameters: dict = field(default_factory=dict)
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise ValueError("netlist begins with a continuation line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def parse_element(line):
+    first = PARAMETER.search(line)
+    positional = (line[: first.start()] if first else line).split()
+    parameters = {}
+    for key, value in PARAMETER.findall(line[first.start():] if first else ""):
+        parameters[key.lower()] = value
+    name = positional[0]
+    kind = name[0].upper()
+    if kind == "X":
+        return Element(name, positional[1:-1], positional[-1], parameters)
+    if kind == "M":
+        return Element(name, positional[1:5], " ".join(positional[5:]), parameters)
+    return Element(name, positional[1:], "", parameters)
+
+
+def parse_subckt(text, cell):
+    """Return the ports and elements of subcircuit `cell`."""
+    ports = None
+    elements = []
+    inside = False
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if inside:
+                raise ValueError(f"nested .subckt in {cell}")
+            if len(words) > 1 and words[1].lower() == cell.lower():
+                if ports is not None:
+                    raise ValueError(f"more than one .subckt {cell}")
+                ports = [word for word in words[2:] if "=" not in word]
+                inside = True
+        elif keyword == ".ends":
+            inside = False
+        elif inside and not keyword.startswith("."):
+            elements.append(parse_element(line))
+    if ports is None:
+        raise ValueError(f"no .subckt {cell} in the netlist")
+    if inside:
+        raise ValueError(f".subckt {cell} has no .ends")
+    return ports, elements
+
+
+def number(element, key):
+    """Return a parameter as a float, or None when absent."""
+    value = element.parameters.get(key)
+    if value is None:
+        return None
+    try:
+        return float(value)
+    except ValueError:
+        raise ValueError(f"{element.name}: {key}={value} is not a number") from None
+
+
+def off_by(actual, expected):
+    return abs(actual - expected) > TOLERANCE * abs(expected)
+
+
+def check_element(element, role, row):
+    messages = []
+    label = f"{element.name} ({role})"
+
+    # Check the device kind
+    if element.model != row["device"]:
+        messages.append(f"{label}: model {element.model}, sizes.json has {row['device']}")
+
+    # Check width, length and fingers
+    try:
+        width = number(element, "w")
+        length = number(element, "l")
+        fingers = number(element, "nf")
+        multiplier = number(element, "m")
+    except ValueError as error:
+        return messages + [str(error)]
+    if fingers is None:
+        fingers = 1.0
+    expected = {"W": float(row["w"]), "L": float(row["l"]), "nf": float(row["fingers"])}
+    for key, actual in (("W", width), ("L", length), ("nf", fingers)):
+        if actual is None:
+            messages.append(f"{label}: no {key}")
+        elif off_by(actual, expected[key]):
+            messages.append(f"{label}: {key}={actual:g}, sizes.json has {expected[key]:g}")
+
+    # Refuse a multiplier, which sizes.json does not hold
+    if multiplier is not None and multiplier != 1:
+        messages.append(f"{label}: m={multiplier:g}, sizes.json assumes 1")
+    return messages
+
+
+def compare(netlist_text, sizes, cell, gate_roles=None):
+    """Return mismatch messages between a cell's netlist and sizes.json.
+
+    A netlist without the cell's .subckt raises ValueError.
+    """
+    if cell not in sizes:
+        raise ValueError(f"sizes.json has no entry {cell}")
+    rows = sizes[cell]
+    roles = {net.upper(): role for net, role in (gate_roles or GATE_ROLES[cell]).items()}
+    _, elements = parse_subckt(netlist_text, cell)
+    messages = []
+
+    # Sort the elements by gate net
+    found = {net: [] for net in roles}
+    for element in elements:
+        if len(element.nets) != 4:
+            messages.append(f"{element.name}: not a four-terminal device")
+            continue
+        gate = element.nets[1].upper()
+        if gate not in roles:
+            messages.append(f"{element.name}: gate {element.nets[1]} matches no row of sizes.json")
+            continue
+        found[gate].append(element)
+
+    # Check that each gate net drives exactly one device
+    for net, role in roles.items():
+        if not found[net]:
+            messages.append(f"no device with gate {net} ({role})")
+        elif len(found[net]) > 1:
+            names = ", ".join(element.name for element in found[net])
+            messages.append(f"more than one device with gate {net} ({role}): {names}")
+        for element in found[net]:
+            messages.extend(check_element(element, role, rows[role]))
+    return messages

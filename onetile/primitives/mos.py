@@ -1,0 +1,157 @@
+# Multi-finger thick-oxide MOS
+
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+from onetile import tech
+from onetile.route import Pin, area_um2, cut_positions, rect
+from onetile.tech import LayoutError, rule
+
+
+@dataclass
+class Drawn:
+    cell: kdb.Cell
+    pins: dict
+    area: float
+    devices: list = field(default_factory=list)
+    rings: list = field(default_factory=list)
+    diff: list = field(default_factory=list)
+
+
+def _check(device, w, l, fingers, gate):
+    spec = tech.device(device)
+    if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
+        raise LayoutError(f"fingers must be a whole number of 1 or more, got {fingers!r}")
+    for name, value in (("w", w), ("l", l)):
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise LayoutError(f"{name} must be a number in um, got {value!r}")
+        if not tech.on_grid(value):
+            raise LayoutError(f"{name} = {value} um is off the {tech.GRID} um grid")
+    if w < spec.w_min:
+        raise LayoutError(f"w = {w} um per finger is under the minimum {spec.w_min} um of {device} (difftap.2)")
+    if l < spec.l_min:
+        raise LayoutError(f"l = {l} um is under the minimum {spec.l_min} um of {device} (hvpoly.13)")
+    if gate not in ("top", "bottom"):
+        raise LayoutError(f"gate contacts go 'top' or 'bottom', got {gate!r}")
+    return spec
+
+
+def mos(layout, device, w, l, fingers=1, gate="top", name=None):
+    """One diffusion with `fingers` gates of w x l um, sources and drains shared.
+
+    Sources are the even diffusion columns, drains the odd ones. Sources are
+    strapped on met1 on the side away from the gate contacts, drains on a met2
+    bus across the middle, and the gates on a met1 bar.
+    """
+    spec = _check(device, w, l, fingers, gate)
+    cell = layout.create_cell(name or f"mos_{spec.polarity}_w{w:g}_l{l:g}_f{fingers}_{gate}".replace(".", "p"))
+
+    width = tech.nm(w)
+    length = tech.nm(l)
+    contact = rule("licon.1")
+    to_gate = rule("licon.11")
+    inner = 2 * to_gate + contact
+    outer = to_gate + contact + rule("licon.5c")
+    assert outer >= rule("poly.7")
+
+    # diffusion
+    gates_x = [outer + i * (length + inner) for i in range(fingers)]
+    diff_right = gates_x[-1] + length + outer
+    diff = rect(cell, layout, "diff", 0, 0, diff_right, width)
+
+    # source and drain columns
+    columns = [rule("licon.5c")]
+    columns += [gx + length + to_gate for gx in gates_x]
+    centres = [x + contact // 2 for x in columns]
+    contact_ys = cut_positions(0, width, contact, rule("licon.2"), rule("licon.5c"))
+    mcon = rule("ct.1")
+    mcon_ys = cut_positions(0, width, mcon, rule("ct.2"), rule("m1.5"))
+    strip = rule("via.1a") + 2 * rule("via.4a")
+    for x in columns:
+        for y in contact_ys:
+            rect(cell, layout, "licon", x, y, x + contact, y + contact)
+        li_bottom = min(contact_ys[0] - rule("li.5"), mcon_ys[0])
+        li_top = max(contact_ys[-1] + contact + rule("li.5"), mcon_ys[-1] + mcon)
+        rect(cell, layout, "li1", x, li_bottom, x + contact, li_top)
+        mx = x + (contact - mcon) // 2
+        for y in mcon_ys:
+            rect(cell, layout, "mcon", mx, y, mx + mcon, y + mcon)
+
+    # gates and contact bar
+    p_type = spec.polarity == "p"
+    bar_gap = rule("licon.14")
+    if p_type:
+        bar_gap = max(bar_gap, rule("licon.9") + rule("psd.5a"))
+    bar_contact_y = width + bar_gap
+    bar_bottom = bar_contact_y - rule("licon.8")
+    bar_top = bar_contact_y + contact + rule("licon.8")
+    for gx in gates_x:
+        rect(cell, layout, "poly", gx, -rule("poly.8"), gx + length, bar_top)
+    bar_left, bar_right = gates_x[0], gates_x[-1] + length
+    rect(cell, layout, "poly", bar_left, bar_bottom, bar_right, bar_top)
+    bar_xs = cut_positions(bar_left, bar_right, contact, rule("licon.2"), rule("licon.8a"))
+    for x in bar_xs:
+        rect(cell, layout, "licon", x, bar_contact_y, x + contact, bar_contact_y + contact)
+    grow = rule("licon.15")
+    rect(cell, layout, "npc", bar_xs[0] - grow, bar_contact_y - grow,
+         bar_xs[-1] + contact + grow, bar_contact_y + contact + grow)
+    li_left = bar_xs[0] - rule("li.5")
+    li_right = bar_xs[-1] + contact + rule("li.5")
+    rect(cell, layout, "li1", li_left, bar_contact_y, li_right, bar_contact_y + contact)
+    bar_mcon_xs = cut_positions(li_left, li_right, mcon, rule("ct.2"), 0)
+    for x in bar_mcon_xs:
+        rect(cell, layout, "mcon", x, bar_contact_y, x + mcon, bar_contact_y + mcon)
+    bar_centre = bar_contact_y + contact // 2
+    gate_m1 = rect(cell, layout, "met1", min(li_left, bar_mcon_xs[0] - rule("m1.5")), bar_centre - strip // 2,
+                   max(li_right, bar_mcon_xs[-1] + mcon + rule("m1.5")), bar_centre + strip // 2)
+
+    # source strips and bus on met1
+    bus_top = -rule("m1.2")
+    bus_bottom = bus_top - strip
+    sources = centres[0::2]
+    drains = centres[1::2]
+    for cx in sources:
+        rect(cell, layout, "met1", cx - strip // 2, bus_bottom, cx + strip // 2, width)
+    for cx in drains:
+        rect(cell, layout, "met1", cx - strip // 2, 0, cx + strip // 2, width)
+    source_m1 = rect(cell, layout, "met1", sources[0] - strip // 2, bus_bottom, sources[-1] + strip // 2, bus_top)
+
+    # drain bus on met2
+    half_via = rule("via.1a") // 2
+    mid = tech.snap_down(width // 2)
+    for cx in drains:
+        rect(cell, layout, "via", cx - half_via, mid - half_via, cx + half_via, mid + half_via)
+    drain_m2 = rect(cell, layout, "met2", drains[0] - half_via - rule("m2.5"), mid - half_via - rule("m2.4"),
+                    drains[-1] + half_via + rule("m2.5"), mid + half_via + rule("m2.4"))
+
+    # implants, thick-oxide marker and well
+    implant = "psdm" if p_type else "nsdm"
+    rect(cell, layout, implant, *_grown(diff, rule("psd.5a")))
+    marker = diff.enlarged(rule("hvdifftap.22"), rule("hvdifftap.22"))
+    if p_type:
+        well = diff.enlarged(rule("hvdifftap.17"), rule("hvdifftap.17"))
+        rect(cell, layout, "nwell", *_corners(well))
+        marker = marker + well
+    else:
+        rect(cell, layout, "hvntm", *_grown(diff, rule("hvntm.3")))
+    rect(cell, layout, "hvi", *_corners(marker))
+
+    # mirror for gate contacts at the bottom
+    pins = {"G": Pin("G", "met1", gate_m1), "S": Pin("S", "met1", source_m1), "D": Pin("D", "met2", drain_m2)}
+    if gate == "bottom":
+        flip = kdb.Trans(kdb.Trans.M0)
+        cell.transform(flip)
+        pins = {key: pin.moved(flip) for key, pin in pins.items()}
+        diff = diff.transformed(flip)
+
+    record = {"device": spec.name, "w": w * fingers, "l": l, "nf": fingers}
+    return Drawn(cell, pins, area_um2(cell), devices=[record], diff=[(spec.polarity, diff)])
+
+
+def _grown(box, d):
+    return box.left - d, box.bottom - d, box.right + d, box.top + d
+
+
+def _corners(box):
+    return box.left, box.bottom, box.right, box.top

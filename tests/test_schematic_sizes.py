@@ -1,0 +1,81 @@
+"""Schematic sizes"""
+
+import json
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from onetile.checks import sizes
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+PORTS = ["OUTP", "OUTN", "SWP", "SWN", "VCAS", "VBN", "VSS"]
+
+
+@pytest.fixture(scope="module")
+def design_sizes():
+    return json.loads((ROOT / "design" / "sizes.json").read_text())
+
+
+def case(name):
+    return (CASES / f"sizes_dac16_unit_{name}.spice").read_text()
+
+
+def netlist(cell, folder):
+    home = folder / "home"
+    home.mkdir()
+    output = folder / f"{cell}.spice"
+    print(f"netlisting {cell}")
+    result = subprocess.run(
+        [str(ROOT / "xschem" / "netlist.sh"), cell, str(output)],
+        cwd=ROOT,
+        env=dict(os.environ, HOME=str(home)),
+        capture_output=True,
+        text=True,
+    )
+    print(result.stdout, end="")
+    assert result.returncode == 0, result.stderr
+    return output.read_text()
+
+
+def test_dac16_unit_schematic(tmp_path, design_sizes):
+    text = netlist("dac16_unit", tmp_path)
+
+    ports, elements = sizes.parse_subckt(text, "dac16_unit")
+    print(f"found {len(elements)} devices")
+    assert ports == PORTS
+    assert len(elements) == 4
+
+    mismatches = sizes.compare(text, design_sizes, "dac16_unit")
+    assert mismatches == []
+
+
+@pytest.mark.parametrize("name", ["good", "within"])
+def test_accepts(name, design_sizes):
+    assert sizes.compare(case(name), design_sizes, "dac16_unit") == []
+
+
+@pytest.mark.parametrize(
+    "name, expected",
+    [
+        ("wide", "XM1 (source): W=23.24, sizes.json has 23"),
+        ("long", "XM2 (cascode): L=1.011, sizes.json has 1"),
+        ("fingers", "XM4 (switch): nf=2, sizes.json has 1"),
+        ("missing", "no device with gate SWN (switch)"),
+        ("garbled", "XM2: w=abc is not a number"),
+        ("model", "XM1 (source): model sky130_fd_pr__nfet_01v8"),
+        ("multiplier", "XM3 (switch): m=2"),
+    ],
+)
+def test_reports(name, expected, design_sizes):
+    mismatches = sizes.compare(case(name), design_sizes, "dac16_unit")
+    print("\n".join(mismatches))
+    assert len(mismatches) == 1
+    assert mismatches[0].startswith(expected)
+
+
+def test_no_subckt(design_sizes):
+    with pytest.raises(ValueError, match="no .subckt dac16_unit"):
+        sizes.compare(case("no_subckt"), design_sizes, "dac16_unit")
