@@ -129,12 +129,13 @@ so the p-well inside is isolated. The pins are `tap` and, with deep n-well,
 
 ## CI time
 
-Measured on the 8-core build machine, with each step run once.
+Measured by one `.ci/run` of 2026-12-20 on a clean clone with an empty
+HOME, held to two cores with `taskset -c 0,1`.
 
 | Step | Time |
 |---|---|
-| install | 2 s |
-| `make test` | 5 s |
-| `make` | 6 s |
-| `make signoff` (dac16) | 10 s |
-| whole `.ci/run` | 25 s |
+| tools and install | 3 s |
+| `make test` | 4 s |
+| `make` | 9 s |
+| `make signoff` (dac16) | 19 s |
+| whole `.ci/run` | 35 s |
