@@ -25,7 +25,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh
 	xschem/netlist.sh $* $@
 
 # Sign off each configuration once; a FAIL stops make.
-signoff: all
+signoff: layouts netlists
 	@for config in $(CONFIGS); do \
 	  echo "signoff run signoff/$$config.toml"; \
 	  signoff run signoff/$$config.toml || exit 1; \
