@@ -134,8 +134,8 @@ HOME, held to two cores with `taskset -c 0,1`.
 
 | Step | Time |
 |---|---|
-| tools and install | 3 s |
+| tools and install | 2 s |
 | `make test` | 4 s |
-| `make` | 9 s |
-| `make signoff` (dac16) | 19 s |
-| whole `.ci/run` | 35 s |
+| `make` | 10 s |
+| `make signoff` (dac16) | 10 s |
+| whole `.ci/run` | 26 s |
