@@ -1,15 +1,18 @@
 # onetile-cells build
 
 PYTHON ?= python3
-CELLS := dac16_unit
+CELLS := dac16_unit prim_nmos prim_pmos prim_mirror prim_ring prim_ring_dnw
 CONFIGS := $(filter-out %.limits,$(basename $(notdir $(wildcard signoff/*.toml))))
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+BENCHES := mirror
+DECKS := $(BENCHES:%=build/benches/%.sp)
+TITLE_mirror := mirror bench: prim_mirror copy error, OUT 1.2 V to VDD
 
-.PHONY: all install layouts netlists signoff test clean
+.PHONY: all install layouts netlists decks benches signoff size size-check study-cm-sink test clean
 
-all: install layouts netlists
+all: install layouts netlists decks
 
 install:
 	$(PYTHON) -m pip install --quiet -e .
@@ -24,12 +27,36 @@ netlists: $(NETLISTS)
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh
 	xschem/netlist.sh $* $@
 
+decks: $(DECKS)
+
+build/benches/%.sp: xschem/%_tb.sch xschem/*.sch xschem/*.sym xschem/bench.sh
+	xschem/bench.sh $*_tb $@ "$(TITLE_$*)"
+
+# Copy the fresh decks over the committed ones, which signoff holds to build/benches
+benches: $(DECKS)
+	cp $(DECKS) benches/
+
 # Sign off each configuration once; a FAIL stops make.
-signoff: layouts netlists
+signoff: layouts netlists decks
 	@for config in $(CONFIGS); do \
 	  echo "signoff run signoff/$$config.toml"; \
 	  signoff run signoff/$$config.toml || exit 1; \
 	done
+
+# Size the unit current source from the kit's models
+size:
+	$(PYTHON) -m onetile.sizing --out design/sizes.json --run build/size
+
+# Size again into build/ and compare with the committed file
+size-check:
+	$(PYTHON) -m onetile.sizing --out build/size/sizes.json --run build/size
+	diff -u design/sizes.json build/size/sizes.json
+
+# Common-mode sink study of the DAC into a bare integrator
+study-cm-sink: build/netlist/dac16_unit.spice
+	mkdir -p build/studies/cm_sink
+	printf 'set ngbehavior=hsa\nset num_threads=1\n' > build/studies/cm_sink/.spiceinit
+	cd build/studies/cm_sink && ngspice -b ../../../benches/studies/cm_sink.sp
 
 test:
 	$(PYTHON) -m pip install --quiet pytest

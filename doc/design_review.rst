@@ -59,8 +59,12 @@ extraction, because the benches of the project are not built yet.
      - The sizing tool bounds vdsat to 0.65 V and V(IREF) to VDD - 0.4 V at
        ss, then minimises W L over every corner. The mismatch then binds at
        ff (-40 C).
-     - A sizing unit test whose unbounded optimum breaks headroom, and the
-       V(IREF) at ss printed by the tool (``unbuilt:sizing:pelgrom``).
+     - The sizing unit test that picks again without the headroom bounds.
+       On the kit's models it lands on W 0.42 um, L 11 um with VGS 4.31 V
+       and vdsat 2.80 V at ss, and the bounded pick does not. ``make size``
+       prints V(IREF) and vdsat at ss and writes them to
+       ``design/sizes.json`` (1.549 V and 0.640 V for the current source of
+       W 5.4 um, L 10 um).
    * - R3
      - The pulse figure reads the static error of the mirror
      - medium
@@ -116,8 +120,9 @@ extraction, because the benches of the project are not built yet.
        sigma, and the sizing target is 0.5 % / 1.18 = 0.42 %.
      - Unit tests just inside and just outside each bound in both
        directions, and one with the pair constant that must fail
-       (``unbuilt:check:mc_vs_pelgrom``). The sizing target is held open by
-       ``unbuilt:sizing:pelgrom``.
+       (``unbuilt:check:mc_vs_pelgrom``). The sizing target of 0.42 % is
+       set in ``design/sizing.toml`` and the worst predicted sigma of the
+       pick (0.418 % at ff) is in ``design/sizes.json``.
    * - R7
      - RC extraction on cells without MOS devices
      - medium
@@ -129,10 +134,11 @@ extraction, because the benches of the project are not built yet.
        test instance and the clamp cells, with the reason written beside
        each in the configuration.
      - On the DAC side the unit element ``dac16_unit`` is extracted with
-       "rc" in every dac16 sign-off run. The ring test instance comes with
-       the prims configuration, which is not written yet, and the clamp
-       cells with the pad channel (``unbuilt:ainpad:pad_channel``). Each
-       gets a ``signoff extract`` run when it is built.
+       "rc" in every dac16 sign-off run. In the prims configuration the
+       MOS cells are extracted with "rc" and the two ring cells
+       (``prim_ring``, ``prim_ring_dnw``) with "c", and pex passes on all
+       five in every prims sign-off run. The clamp cells come with the pad
+       channel (``unbuilt:ainpad:pad_channel``).
    * - R8
      - CI time had no budget and signed off twice
      - medium
@@ -190,7 +196,12 @@ reading alone, and nothing has been simulated for them.
        16 x IREF (160 uA) at every code, 80 uA each at mid code. The loop
        filter must source that current at each virtual ground through a
        pull-up whose noise, matching, capacitance and supply current are
-       budgeted in the loop filter.
+       budgeted in the loop filter. A study at tt (``make study-cm-sink``,
+       the schematic netlist of 16 unit elements at mid code into an ideal
+       integrator of 20.6 kohm and 5 pF, run on 2026-12-20) showed each
+       output sinking 79.9 uA against 21.8 uA from the input resistor, and
+       the integrator output slewing at 11.6 V/us, as the hand figure of
+       58 uA into 5 pF gives.
      - Not built yet
      - ``unbuilt:later:loop_filter``
    * - S2

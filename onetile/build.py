@@ -10,8 +10,10 @@ import klayout.db as kdb
 from onetile import tech
 from onetile.blocks.dac16_unit import PORTS as UNIT_PORTS
 from onetile.blocks.dac16_unit import dac16_unit
+from onetile.blocks import prims
 
 CELLS = {"dac16_unit": (dac16_unit, UNIT_PORTS)}
+CELLS.update((name, (generator, prims.PORTS[name])) for name, generator in prims.CELLS.items())
 
 
 def build(name, out_dir):

@@ -19,6 +19,13 @@ def design_sizes():
     return json.loads((ROOT / "design" / "sizes.json").read_text())
 
 
+# The netlist cases are sized against their own table, so that a new sizing
+# run leaves them valid.
+@pytest.fixture(scope="module")
+def case_sizes():
+    return json.loads((CASES / "sizes_dac16_unit.json").read_text())
+
+
 def case(name):
     return (CASES / f"sizes_dac16_unit_{name}.spice").read_text()
 
@@ -53,8 +60,8 @@ def test_dac16_unit_schematic(tmp_path, design_sizes):
 
 
 @pytest.mark.parametrize("name", ["good", "within"])
-def test_accepts(name, design_sizes):
-    assert sizes.compare(case(name), design_sizes, "dac16_unit") == []
+def test_accepts(name, case_sizes):
+    assert sizes.compare(case(name), case_sizes, "dac16_unit") == []
 
 
 @pytest.mark.parametrize(
@@ -69,13 +76,13 @@ def test_accepts(name, design_sizes):
         ("multiplier", "XM3 (switch): m=2"),
     ],
 )
-def test_reports(name, expected, design_sizes):
-    mismatches = sizes.compare(case(name), design_sizes, "dac16_unit")
+def test_reports(name, expected, case_sizes):
+    mismatches = sizes.compare(case(name), case_sizes, "dac16_unit")
     print("\n".join(mismatches))
     assert len(mismatches) == 1
     assert mismatches[0].startswith(expected)
 
 
-def test_no_subckt(design_sizes):
+def test_no_subckt(case_sizes):
     with pytest.raises(ValueError, match="no .subckt dac16_unit"):
-        sizes.compare(case("no_subckt"), design_sizes, "dac16_unit")
+        sizes.compare(case("no_subckt"), case_sizes, "dac16_unit")

@@ -38,8 +38,8 @@ C {devices/lab_pin.sym} 100 100 0 0 {name=l4 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l5 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 20 150 0 1 {name=l6 sig_type=std_logic lab=nsw}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 300 0 0 {name=M1
-L=10.6
-W=23
+L=10
+W=5.4
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

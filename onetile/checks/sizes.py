@@ -13,6 +13,20 @@ GATE_ROLES = {
         "SWP": "switch",
         "SWN": "switch",
     },
+    "prim_nmos": {
+        "G": "source",
+    },
+    # Three devices on IREF: the reference and output sources and the four dummy fingers
+    "prim_mirror": {
+        "IREF": ("source", 3),
+        "VCAS": ("cascode", 2),
+    },
+}
+
+# Cells drawn at another cell's sizes
+SIZE_ROWS = {
+    "prim_nmos": "dac16_unit",
+    "prim_mirror": "dac16_unit",
 }
 
 PARAMETER = re.compile(r"""(\w+)\s*=\s*('[^']*'|"[^"]*"|\{[^}]*\}|\S+)""")
@@ -134,10 +148,13 @@ def compare(netlist_text, sizes, cell, gate_roles=None):
 
     A netlist without the cell's .subckt raises ValueError.
     """
-    if cell not in sizes:
-        raise ValueError(f"sizes.json has no entry {cell}")
-    rows = sizes[cell]
-    roles = {net.upper(): role for net, role in (gate_roles or GATE_ROLES[cell]).items()}
+    entry = SIZE_ROWS.get(cell, cell)
+    if entry not in sizes:
+        raise ValueError(f"sizes.json has no entry {entry}")
+    rows = sizes[entry]
+    roles, counts = {}, {}
+    for net, role in (gate_roles or GATE_ROLES[cell]).items():
+        roles[net.upper()], counts[net.upper()] = role if isinstance(role, tuple) else (role, 1)
     _, elements = parse_subckt(netlist_text, cell)
     messages = []
 
@@ -153,13 +170,15 @@ def compare(netlist_text, sizes, cell, gate_roles=None):
             continue
         found[gate].append(element)
 
-    # Check that each gate net drives exactly one device
+    # Check the number of devices on each gate net
     for net, role in roles.items():
+        names = ", ".join(element.name for element in found[net])
         if not found[net]:
             messages.append(f"no device with gate {net} ({role})")
-        elif len(found[net]) > 1:
-            names = ", ".join(element.name for element in found[net])
+        elif counts[net] == 1 and len(found[net]) > 1:
             messages.append(f"more than one device with gate {net} ({role}): {names}")
+        elif len(found[net]) != counts[net]:
+            messages.append(f"{len(found[net])} devices with gate {net} ({role}), expected {counts[net]}: {names}")
         for element in found[net]:
             messages.extend(check_element(element, role, rows[role]))
     return messages

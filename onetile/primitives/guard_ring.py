@@ -152,7 +152,7 @@ def guard_ring(layout, inner, tap="p", width=0.41, dnw=False, well="fill", name=
         n_inner = hole.enlarged((well_width - n_width) // 2, (well_width - n_width) // 2)
         n_outer = _ring_layers(cell, layout, n_inner, n_width, "nsdm")
         pins["well"] = Pin("well", "met1", kdb.Box(n_outer.left, n_outer.bottom, n_outer.right, n_inner.bottom))
-        rings.append({"tap": "n", "pin": "well", "inner": _um(n_inner), "width": n_width * tech.DBU, "dnw": True})
+        rings.append({"tap": "n", "pin": "well", "inner": _um(n_inner), "width": round(n_width * tech.DBU, 3), "dnw": True})
         marker = well_outer
 
     g = rule("hvdifftap.22")
@@ -161,4 +161,4 @@ def guard_ring(layout, inner, tap="p", width=0.41, dnw=False, well="fill", name=
 
 
 def _um(box):
-    return [box.left * tech.DBU, box.bottom * tech.DBU, box.right * tech.DBU, box.top * tech.DBU]
+    return [round(value * tech.DBU, 3) for value in (box.left, box.bottom, box.right, box.top)]

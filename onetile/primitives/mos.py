@@ -17,9 +17,10 @@ class Drawn:
     devices: list = field(default_factory=list)
     rings: list = field(default_factory=list)
     diff: list = field(default_factory=list)
+    columns: list = field(default_factory=list)
 
 
-def _check(device, w, l, fingers, gate):
+def _check(device, w, l, fingers, gate, drains=None, source="S"):
     spec = tech.device(device)
     if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
         raise LayoutError(f"fingers must be a whole number of 1 or more, got {fingers!r}")
@@ -34,18 +35,60 @@ def _check(device, w, l, fingers, gate):
         raise LayoutError(f"l = {l} um is under the minimum {spec.l_min} um of {device} (hvpoly.13)")
     if gate not in ("top", "bottom"):
         raise LayoutError(f"gate contacts go 'top' or 'bottom', got {gate!r}")
+    if drains is not None:
+        _check_drains(w, fingers, drains, source)
     return spec
 
 
-def mos(layout, device, w, l, fingers=1, gate="top", name=None):
+def _check_drains(w, fingers, drains, source):
+    if not isinstance(source, str) or not source or source == "G":
+        raise LayoutError(f"source net must be a name other than 'G', got {source!r}")
+    if not isinstance(drains, (list, tuple)) or not drains:
+        raise LayoutError(f"drains must be a list of net names, one a drain column, got {drains!r}")
+    for net in drains:
+        if not isinstance(net, str) or not net or net == "G":
+            raise LayoutError(f"drain net must be a name other than 'G', got {net!r}")
+    if fingers != 2 * len(drains):
+        raise LayoutError(f"{len(drains)} drain columns serve {2 * len(drains)} fingers, got fingers = {fingers}")
+    buses = len(set(drains) - {source})
+    if buses == 0:
+        raise LayoutError(f"every drain column is on the source net {source}")
+    need = buses * _bus_height() + (buses - 1) * rule("m2.2")
+    if need > tech.nm(w):
+        raise LayoutError(f"{buses} drain buses need w of at least {need * tech.DBU:.3f} um per finger, got {w} um")
+
+
+def _bus_height():
+    return rule("via.1a") + 2 * rule("m2.4")
+
+
+def _bus_order(nets, source):
+    """Drain nets from the gate side down, the one spanning least first."""
+    spans = {}
+    for index, net in enumerate(nets):
+        if net == source:
+            continue
+        first, last = spans.get(net, (index, index))
+        spans[net] = (min(first, index), max(last, index))
+    return sorted(spans, key=lambda net: (spans[net][1] - spans[net][0], spans[net][0]))
+
+
+def mos(layout, device, w, l, fingers=1, gate="top", name=None, drains=None, source="S"):
     """One diffusion with `fingers` gates of w x l um, sources and drains shared.
 
     Sources are the even diffusion columns, drains the odd ones. Sources are
     strapped on met1 on the side away from the gate contacts, drains on a met2
     bus across the middle, and the gates on a met1 bar.
+
+    `drains` names the net of each drain column, left to right, for devices
+    that share the diffusion. Columns on the `source` net join the source
+    strap (dummy fingers), and every other net gets its own met2 bus and pin.
     """
-    spec = _check(device, w, l, fingers, gate)
-    cell = layout.create_cell(name or f"mos_{spec.polarity}_w{w:g}_l{l:g}_f{fingers}_{gate}".replace(".", "p"))
+    spec = _check(device, w, l, fingers, gate, drains, source)
+    default_name = f"mos_{spec.polarity}_w{w:g}_l{l:g}_f{fingers}_{gate}".replace(".", "p")
+    if drains is not None:
+        default_name += "_" + "_".join(drains)
+    cell = layout.create_cell(name or default_name)
 
     width = tech.nm(w)
     length = tech.nm(l)
@@ -106,24 +149,31 @@ def mos(layout, device, w, l, fingers=1, gate="top", name=None):
     gate_m1 = rect(cell, layout, "met1", min(li_left, bar_mcon_xs[0] - rule("m1.5")), bar_centre - strip // 2,
                    max(li_right, bar_mcon_xs[-1] + mcon + rule("m1.5")), bar_centre + strip // 2)
 
-    # source strips and bus on met1
+    # source strips and bus on met1, dummy drains with them
     bus_top = -rule("m1.2")
     bus_bottom = bus_top - strip
     sources = centres[0::2]
-    drains = centres[1::2]
+    drain_centres = centres[1::2]
+    nets = list(drains) if drains is not None else ["D"] * len(drain_centres)
     for cx in sources:
         rect(cell, layout, "met1", cx - strip // 2, bus_bottom, cx + strip // 2, width)
-    for cx in drains:
-        rect(cell, layout, "met1", cx - strip // 2, 0, cx + strip // 2, width)
+    for cx, net in zip(drain_centres, nets):
+        rect(cell, layout, "met1", cx - strip // 2, bus_bottom if net == source else 0, cx + strip // 2, width)
     source_m1 = rect(cell, layout, "met1", sources[0] - strip // 2, bus_bottom, sources[-1] + strip // 2, bus_top)
 
-    # drain bus on met2
+    # drain buses on met2, stacked about the middle
     half_via = rule("via.1a") // 2
     mid = tech.snap_down(width // 2)
-    for cx in drains:
-        rect(cell, layout, "via", cx - half_via, mid - half_via, cx + half_via, mid + half_via)
-    drain_m2 = rect(cell, layout, "met2", drains[0] - half_via - rule("m2.5"), mid - half_via - rule("m2.4"),
-                    drains[-1] + half_via + rule("m2.5"), mid + half_via + rule("m2.4"))
+    order = _bus_order(nets, source)
+    pitch = _bus_height() + rule("m2.2")
+    drain_m2 = {}
+    for rank, net in enumerate(order):
+        y = mid + (len(order) - 1) * pitch // 2 - rank * pitch
+        xs = [cx for cx, n in zip(drain_centres, nets) if n == net]
+        for cx in xs:
+            rect(cell, layout, "via", cx - half_via, y - half_via, cx + half_via, y + half_via)
+        drain_m2[net] = rect(cell, layout, "met2", xs[0] - half_via - rule("m2.5"), y - half_via - rule("m2.4"),
+                             xs[-1] + half_via + rule("m2.5"), y + half_via + rule("m2.4"))
 
     # implants, thick-oxide marker and well
     implant = "psdm" if p_type else "nsdm"
@@ -138,15 +188,26 @@ def mos(layout, device, w, l, fingers=1, gate="top", name=None):
     rect(cell, layout, "hvi", *_corners(marker))
 
     # mirror for gate contacts at the bottom
-    pins = {"G": Pin("G", "met1", gate_m1), "S": Pin("S", "met1", source_m1), "D": Pin("D", "met2", drain_m2)}
+    pins = {"G": Pin("G", "met1", gate_m1), source: Pin(source, "met1", source_m1)}
+    pins.update((net, Pin(net, "met2", box)) for net, box in drain_m2.items())
     if gate == "bottom":
         flip = kdb.Trans(kdb.Trans.M0)
         cell.transform(flip)
         pins = {key: pin.moved(flip) for key, pin in pins.items()}
         diff = diff.transformed(flip)
 
-    record = {"device": spec.name, "w": w * fingers, "l": l, "nf": fingers}
-    return Drawn(cell, pins, area_um2(cell), devices=[record], diff=[(spec.polarity, diff)])
+    columns = [(cx, source) for cx in sources] + list(zip(drain_centres, nets))
+    columns.sort()
+    if drains is None:
+        records = [{"device": spec.name, "w": w * fingers, "l": l, "nf": fingers}]
+    else:
+        records = []
+        for net in [n for n in dict.fromkeys(nets) if n != source] + [source]:
+            nf = 2 * nets.count(net)
+            if nf:
+                record = {"device": spec.name, "w": round(w * nf, 6), "l": l, "nf": nf, "drain": net}
+                records.append(dict(record, dummy=True) if net == source else record)
+    return Drawn(cell, pins, area_um2(cell), devices=records, diff=[(spec.polarity, diff)], columns=columns)
 
 
 def _grown(box, d):

@@ -1,4 +1,4 @@
-* dac16_unit sized as design/sizes.json
+* dac16_unit sized as sizes_dac16_unit.json
 .subckt dac16_unit OUTP OUTN SWP SWN VCAS VBN VSS
 XM1 ncas VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=10.6 W=23 nf=4 m=1
 XM2 nsw VCAS ncas VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=3

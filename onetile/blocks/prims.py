@@ -1,0 +1,93 @@
+# Primitive test cells
+
+import klayout.db as kdb
+
+from onetile.blocks.dac16_unit import _per_finger, load_sizes
+from onetile.primitives import Drawn, cascode_mirror, guard_ring, mos, opening
+from onetile.route import Pin, area_um2, label
+
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+
+# Box inside the bare rings, in um
+RING_BOX = kdb.DBox(0, 0, 5.0, 5.0)
+
+PORTS = {
+    "prim_nmos": ["D", "G", "S", "B"],
+    "prim_pmos": ["D", "G", "S", "B"],
+    "prim_mirror": ["IREF", "OUT", "VCAS", "VSS"],
+    "prim_ring": ["VSS"],
+    "prim_ring_dnw": ["VSS", "VNW"],
+}
+
+
+def _finish(top, layout, pins, devices, rings):
+    for pin in pins.values():
+        label(top, layout, pin)
+    return Drawn(top, pins, area_um2(top), devices=devices, rings=rings)
+
+
+def _device_in_ring(layout, name, device, tap):
+    source = load_sizes()["source"]
+    top = layout.create_cell(name)
+    drawn = mos(layout, device, _per_finger(source), source["l"], source["fingers"], "top", name=f"{name}_device")
+    top.insert(kdb.CellInstArray(drawn.cell.cell_index(), kdb.Trans()))
+
+    # Enclose the device in its tap ring
+    ring = guard_ring(layout, opening(layout, top, tap), tap, name=f"{name}_ring")
+    top.insert(kdb.CellInstArray(ring.cell.cell_index(), kdb.Trans()))
+
+    pins = {key: drawn.pins[key] for key in ("D", "G", "S")}
+    pins["B"] = Pin("B", "met1", ring.pins["tap"].box)
+    devices = [dict(drawn.devices[0], role="source", gate="G")]
+    rings = [dict(ring.rings[0], net="B", encloses=["source"])]
+    return _finish(top, layout, pins, devices, rings)
+
+
+def prim_nmos(layout, name="prim_nmos"):
+    """The DAC unit's current source in a p-tap ring."""
+    return _device_in_ring(layout, name, NFET, "p")
+
+
+def prim_pmos(layout, name="prim_pmos"):
+    """A pfet of the current source's size in an n-tap ring."""
+    return _device_in_ring(layout, name, PFET, "n")
+
+
+def prim_mirror(layout, name="prim_mirror"):
+    """Cascoded mirror at the DAC unit sizes, ratio 1."""
+    sizes = load_sizes()
+    source, cascode = sizes["source"], sizes["cascode"]
+    return cascode_mirror(layout, source["device"], _per_finger(source), source["l"], source["fingers"],
+                          _per_finger(cascode), cascode["l"], cascode["fingers"], ratio=1, dummies=2, name=name)
+
+
+def _ring_alone(layout, name, dnw):
+    top = layout.create_cell(name)
+    ring = guard_ring(layout, RING_BOX, "p", dnw=dnw, name=f"{name}_tap")
+    top.insert(kdb.CellInstArray(ring.cell.cell_index(), kdb.Trans()))
+    pins = {"VSS": Pin("VSS", "met1", ring.pins["tap"].box)}
+    rings = [dict(ring.rings[0], net="VSS", encloses=[])]
+    if dnw:
+        pins["VNW"] = Pin("VNW", "met1", ring.pins["well"].box)
+        rings.append(dict(ring.rings[1], net="VNW", encloses=[]))
+    return _finish(top, layout, pins, [], rings)
+
+
+def prim_ring(layout, name="prim_ring"):
+    """A p-tap ring alone."""
+    return _ring_alone(layout, name, dnw=False)
+
+
+def prim_ring_dnw(layout, name="prim_ring_dnw"):
+    """A p-tap ring in an n-well ring on deep n-well."""
+    return _ring_alone(layout, name, dnw=True)
+
+
+CELLS = {
+    "prim_nmos": prim_nmos,
+    "prim_pmos": prim_pmos,
+    "prim_mirror": prim_mirror,
+    "prim_ring": prim_ring,
+    "prim_ring_dnw": prim_ring_dnw,
+}

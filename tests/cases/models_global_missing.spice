@@ -1,0 +1,4 @@
+* Matching constants, nfet_g5v0d10v5 row left out
+.param
++ sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 3.356e-03 ;  Nmos VT
++ sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5 = 1.200e-02 ;  5V Pmos VT, estimated, was zero

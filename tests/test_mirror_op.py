@@ -1,0 +1,52 @@
+"""Mirror saturation margins"""
+
+import importlib.util
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+spec = importlib.util.spec_from_file_location("mirror_op", ROOT / "benches" / "mirror_op.py")
+mirror_op = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(mirror_op)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(SystemExit, match="no netlist"):
+        mirror_op.main([str(tmp_path / "absent.spice"), "--run", str(tmp_path)])
+
+
+def test_netlist_without_a_cascode_fails():
+    with pytest.raises(SystemExit, match="no finger found for cascode out"):
+        mirror_op.fingers((CASES / "mirror_op_no_cascode.spice").read_text())
+
+
+def test_vds_against_node_voltages(tmp_path):
+    """Each device's vds at tt against the node voltages of the same run, so
+    that a swapped terminal or sign shows."""
+    home = tmp_path / "home"
+    home.mkdir()
+    netlist = tmp_path / "prim_mirror.spice"
+    print("netlisting prim_mirror")
+    subprocess.run([str(ROOT / "xschem" / "netlist.sh"), "prim_mirror", str(netlist)], cwd=ROOT, check=True,
+                   env=dict(os.environ, HOME=str(home)), capture_output=True)
+    text = netlist.read_text()
+    print("running the operating point at tt")
+    devices, nodes = mirror_op.run(("tt", 3.3, 27), text, mirror_op.fingers(text), 2.05, tmp_path / "tt")
+    print(f"nodes {nodes}")
+    expected = {
+        "source ref": nodes["nref"],
+        "source out": nodes["nout"],
+        "cascode ref": nodes["IREF"] - nodes["nref"],
+        "cascode out": nodes["OUT"] - nodes["nout"],
+    }
+    for role, (vds, vdsat) in devices.items():
+        print(f"{role}: vds {vds:.4f} V, nodes give {expected[role]:.4f} V, vdsat {vdsat:.4f} V")
+        # The model's own drain and source resistances take about 1 mV
+        assert vds == pytest.approx(expected[role], abs=5e-3)
+        assert 0 < vdsat < vds
+    assert nodes["OUT"] == pytest.approx(1.2)

@@ -1,0 +1,136 @@
+# Primitive test cells
+
+import json
+import os
+import subprocess
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from onetile import tech
+from onetile.blocks import prims
+from onetile.checks import sizes
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def build(name):
+    layout = kdb.Layout()
+    layout.dbu = tech.DBU
+    drawn = prims.CELLS[name](layout)
+    return layout, drawn
+
+
+def netlist(cell, folder):
+    home = folder / "home"
+    home.mkdir()
+    output = folder / f"{cell}.spice"
+    print(f"netlisting {cell}")
+    result = subprocess.run(
+        [str(ROOT / "xschem" / "netlist.sh"), cell, str(output)],
+        cwd=ROOT,
+        env=dict(os.environ, HOME=str(home)),
+        capture_output=True,
+        text=True,
+    )
+    print(result.stdout, end="")
+    assert result.returncode == 0, result.stderr
+    return output.read_text()
+
+
+@pytest.mark.parametrize("name", sorted(prims.CELLS))
+def test_ports_labelled_in_top_cell(name):
+    layout, drawn = build(name)
+    top = drawn.cell
+    assert top.name == name
+    assert list(drawn.pins) == prims.PORTS[name]
+    for pin in drawn.pins.values():
+        print(f"{name}: {pin.name} on {pin.layer}")
+        drawn_metal = kdb.Region(top.begin_shapes_rec(tech.layer(layout, pin.layer))).merged()
+        assert (kdb.Region(pin.box) - drawn_metal).is_empty()
+        texts = top.shapes(tech.layer(layout, pin.layer, tech.LABEL_PURPOSE))
+        assert [shape.text.string for shape in texts.each()].count(pin.name) == 1
+        assert pin.box.contains(next(s.text for s in texts.each() if s.text.string == pin.name).trans.disp)
+        boxes = [shape.box for shape in top.shapes(tech.layer(layout, pin.layer, tech.PIN_PURPOSE)).each()]
+        assert pin.box in boxes
+
+
+@pytest.mark.parametrize("name, tap", [("prim_nmos", "p"), ("prim_pmos", "n"), ("prim_mirror", "p")])
+def test_devices_inside_their_ring(name, tap):
+    layout, drawn = build(name)
+    top = drawn.cell
+    taps = kdb.Region(top.begin_shapes_rec(tech.layer(layout, "tap"))).merged()
+    assert taps.count() == 1
+    ring = next(taps.each())
+    assert ring.holes() == 1
+    hole = kdb.Region(kdb.Polygon(list(ring.each_point_hole(0))))
+    diff = kdb.Region(top.begin_shapes_rec(tech.layer(layout, "diff")))
+    assert (diff - hole).is_empty()
+    assert drawn.rings[0]["tap"] == tap
+
+
+def test_pmos_in_nwell():
+    layout, drawn = build("prim_pmos")
+    top = drawn.cell
+    nwell = kdb.Region(top.begin_shapes_rec(tech.layer(layout, "nwell"))).merged()
+    for name in ("diff", "tap"):
+        assert (kdb.Region(top.begin_shapes_rec(tech.layer(layout, name))) - nwell).is_empty()
+
+
+def test_ring_alone_is_closed():
+    layout, drawn = build("prim_ring")
+    top = drawn.cell
+    taps = kdb.Region(top.begin_shapes_rec(tech.layer(layout, "tap"))).merged()
+    assert taps.count() == 1 and next(taps.each()).holes() == 1
+    met1 = kdb.Region(top.begin_shapes_rec(tech.layer(layout, "met1"))).merged()
+    assert met1.count() == 1
+    assert (taps - met1).is_empty()
+    contacts = kdb.Region(top.begin_shapes_rec(tech.layer(layout, "licon")))
+    print(f"{contacts.count()} tap contacts")
+    assert contacts.count() >= 4 and (contacts - taps).is_empty()
+
+
+def test_ring_dnw_has_both_rings():
+    layout, drawn = build("prim_ring_dnw")
+    top = drawn.cell
+    assert [ring["net"] for ring in drawn.rings] == ["VSS", "VNW"]
+    taps = kdb.Region(top.begin_shapes_rec(tech.layer(layout, "tap"))).merged()
+    dnwell = kdb.Region(top.begin_shapes_rec(tech.layer(layout, "dnwell")))
+    assert taps.count() == 2 and dnwell.count() == 1
+    inner = taps.interacting(kdb.Region(drawn.pins["VSS"].box))
+    assert (inner - dnwell).is_empty()
+
+
+@pytest.mark.parametrize("cell, count", [("prim_nmos", 1), ("prim_mirror", 5)])
+def test_prim_schematic_sizes(cell, count, tmp_path):
+    design = json.loads((ROOT / "design" / "sizes.json").read_text())
+    text = netlist(cell, tmp_path)
+
+    ports, elements = sizes.parse_subckt(text, cell)
+    print(f"found {len(elements)} devices")
+    assert ports == prims.PORTS[cell]
+    assert len(elements) == count
+
+    mismatches = sizes.compare(text, design, cell)
+    print("\n".join(mismatches))
+    assert mismatches == []
+
+
+def test_mirror_case_accepted():
+    table = json.loads((CASES / "sizes_prims.json").read_text())
+    text = (CASES / "sizes_prim_mirror_good.spice").read_text()
+    assert sizes.compare(text, table, "prim_mirror") == []
+
+
+@pytest.mark.parametrize("name, expected", [
+    ("no_dummy", "2 devices with gate IREF (source), expected 3: XM1, XM2"),
+    ("short_cascode", "XM4 (cascode): L=0.5, sizes.json has 1"),
+])
+def test_mirror_case_reported(name, expected):
+    table = json.loads((CASES / "sizes_prims.json").read_text())
+    text = (CASES / f"sizes_prim_mirror_{name}.spice").read_text()
+    mismatches = sizes.compare(text, table, "prim_mirror")
+    print("\n".join(mismatches))
+    assert mismatches == [expected]

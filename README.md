@@ -26,24 +26,63 @@ The switch drivers and the bias are not part of the element.
 | VBN | in | current source gate, mirrored from the reference |
 | VSS | supply | ground, substrate and guard ring |
 
-The sizes come from `design/sizes.json`. Today that file holds a starting
-point written by hand, and the Pelgrom sizing tool will replace it.
+The sizes come from `design/sizes.json`, which the sizing tool writes
+(see Sizing below).
 
 | Device | W total (um) | L (um) | Fingers | W per finger (um) |
 |---|---|---|---|---|
-| current source | 23 | 10.6 | 4 | 5.75 |
+| current source | 5.4 | 10.0 | 4 | 1.35 |
 | cascode | 3 | 1.0 | 2 | 1.5 |
 | switch (each) | 1 | 0.5 | 1 | 1.0 |
-
-The widths per finger stay off the model bin edges at W of 3, 5 and 7 um,
-and the lengths off the edge at L of 2 um.
 
 The current source sits along the bottom of the ring, with its sources
 strapped to the ring. The cascode and the switch pair form a row above it,
 and the two switch sources face each other on one met1 strap. OUTP and OUTN
 are on met2, the gates and VSS on met1. The sign-off run of 2026-12-20
-(`signoff run signoff/dac16.toml`) gave an area of 489.77 um2 and 25.04 fF
-of extracted wiring capacitance.
+(`signoff run signoff/dac16.toml`, after the sizing tool's pick) gave an
+area of 273.41 um2 and 21.23 fF of extracted wiring capacitance.
+
+## Sizing
+
+The unit current source is sized for matching with the Pelgrom form
+
+    sigma_I/I = A_VT / sqrt(W L) x 2 / (VGS - VT)
+
+where A_VT is the single-device threshold mismatch constant of the kit
+(`sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5`, 8.2 mV um, read from
+`models_global.spice` under `$PDK_ROOT`; the 11.6 mV um in the comment
+beside it is the pair figure). `make size` runs `python3 -m onetile.sizing`
+on the grid of `design/sizing.toml`: W per finger from 0.5 um to 3 um in
+steps of 0.05 um with four fingers, and L from 4 um to 16 um in steps of
+0.1 um. Grid points within 5 % of a model bin edge of the kit (W of 0.75, 1,
+3, 5, 7, 15 and 20 um, L of 0.6, 0.8, 1, 2, 4 and 8 um, read from
+`models_fet.spice`) are left out. For each of the others, one finger is
+simulated diode-connected at 10 uA divided by the fingers, in one ngspice
+operating point a corner (tt, ss and ff of the locked dac16 limits, one
+thread and one run folder each). The tool keeps the least W L that meets
+every bound below, and refuses a pick on the edge of the grid.
+
+| Bound | Value | Corner |
+|---|---|---|
+| predicted sigma_I/I | 0.42 % or less (0.5 % / 1.18) | tt, ss and ff |
+| current source vdsat | 0.65 V or less | ss |
+| V(IREF), the gate of the wide-swing reference | VDD - 0.4 V or less | ss |
+
+The run of 2026-12-20 picked W 5.4 um (4 x 1.35 um), L 10 um.
+
+| Corner | VGS (V) | VGS - VT (V) | vdsat (V) | gm/Id (1/V) | sigma_I/I (%) |
+|---|---|---|---|---|---|
+| tt | 1.464 | 0.665 | 0.496 | 2.89 | 0.336 |
+| ss | 1.549 | 0.855 | 0.640 | 2.21 | 0.261 |
+| ff | 1.398 | 0.534 | 0.396 | 3.63 | 0.418 |
+
+Mismatch binds at ff and vdsat at ss. Without the headroom bounds the same
+grid would pick W 2 um, L 10.2 um, whose vdsat at ss is 1.14 V.
+`design/sizes.json` holds these figures, the constant with its file and
+line, and the fixed sizes of the cascode and switches from
+`design/sizing.toml`. `make size-check` sizes again into `build/size/` and
+compares the result with the committed file, which CI does on every run.
+The tool takes about 90 s on two cores.
 
 ## DAC ports
 
@@ -77,7 +116,10 @@ Two commands do all of the set-up on a fresh machine:
 | `make` | installs the `onetile` package and builds every layout, netlist and view into `build/` |
 | `make test` | installs pytest and runs the unit tests |
 | `make signoff` | runs `signoff run` once on every configuration in `signoff/` |
-| `.ci/run` | checks the tools, runs `make test`, `make` and `make signoff`, and prints `signoff/pending` |
+| `make size` | sizes the unit current source and writes `design/sizes.json` |
+| `make size-check` | sizes again into `build/size/` and compares with the committed file |
+| `make study-cm-sink` | runs the common-mode sink study of 16 elements into a bare integrator |
+| `.ci/run` | checks the tools, runs `make test`, `make`, `make size-check` and `make signoff`, and prints `signoff/pending` |
 
 The project needs the sign-off command `signoff`, which is installed on the
 machine and not part of this repository. `make signoff` runs it. Only a run
@@ -95,13 +137,17 @@ named package is served, so nothing is replaced by another.
 | Path | Holds |
 |---|---|
 | `onetile/tech.py` | layers, and every rule value named after its rule |
-| `onetile/primitives/` | `mos()` and `guard_ring()` |
+| `onetile/primitives/` | `mos()`, `guard_ring()` and `cascode_mirror()` |
 | `onetile/route.py` | straps, cuts, via stacks and pin labels |
-| `onetile/blocks/` | `dac16_unit` |
+| `onetile/blocks/` | `dac16_unit` and the prims test cells |
+| `onetile/sizing/` | the Pelgrom sizing tool behind `make size` |
 | `onetile/checks/` | the schematic sizes check |
 | `onetile/build.py` | writes `build/gds/CELL.gds` and its manifest `CELL.json` |
-| `design/sizes.json` | device sizes for layouts and schematics |
-| `xschem/` | schematics, symbols and `netlist.sh` |
+| `design/sizing.toml` | the sizing grid, bounds and fixed sizes |
+| `design/sizes.json` | device sizes for layouts and schematics, written by `make size` |
+| `benches/studies/` | study decks that are not part of sign-off |
+| `xschem/` | schematics, symbols, testbenches, `netlist.sh` and `bench.sh` |
+| `benches/` | ngspice decks netlisted from the testbenches, and `mirror_op.py` |
 | `signoff/` | configurations, the locked limits, and `pending` |
 | `doc/design_review.rst` | findings against the design and what covers each |
 | `tests/` | pytest, with inputs in `tests/cases/` |
@@ -126,6 +172,79 @@ or follows it. With `dnw=True`, a p-tap ring gets an n-well ring on deep
 n-well around it, 0.4 um outside and 1.03 um inside the deep n-well edge,
 so the p-well inside is isolated. The pins are `tap` and, with deep n-well,
 `well`.
+
+Devices can share one diffusion. `mos(..., drains=[...], source="S")`
+names the net of each drain column, left to right, and each drain column
+serves the two fingers beside it, so `fingers` is twice the number of
+columns. Columns on the `source` net join the source strap as dummies, and
+every other net gets its own met2 bus and pin.
+
+## Cascoded mirror
+
+`cascode_mirror(layout, device, w, l, fingers, cascode_w, cascode_l,
+cascode_fingers, ratio, dummies)` draws a wide-swing cascoded mirror whose
+output sinks `ratio` times IREF. IREF flows into the drain of the reference
+cascode, and the gates of both current sources are tied to that node, so
+the reference source sees the same drain voltage as the output source. The
+two sources share one diffusion and are interleaved symmetrically about its
+centre (nref nout nout nref for ratio 1). `dummies` dummy fingers at each
+end have their drains and sources on VSS and their gates on IREF. The
+cascodes form a row above the sources, and one p-tap guard ring encloses
+both rows. Widths are given per finger.
+
+| Port | Layer | Description |
+|---|---|---|
+| IREF | met2 | reference current in, current source gates |
+| OUT | met2 | output current, ratio x IREF |
+| VCAS | met1 | cascode gate bias |
+| VSS | met1 | ground, sources and guard ring |
+
+The unit must have an even number of fingers, because each drain column
+serves two. The sources need at least 0.66 um per finger to carry their two
+drain buses. A combination that cannot be placed symmetrically raises
+`LayoutError` before anything is drawn.
+
+## Primitive test cells
+
+The prims configuration signs off one instance of each primitive at the
+DAC unit sizes.
+
+| Cell | Contains | Ports | Area (um2) |
+|---|---|---|---|
+| prim_nmos | the DAC unit's current source in a p-tap ring | D G S B | 158.80 |
+| prim_pmos | a pfet of the same W, L and fingers in an n-tap ring | D G S B | 190.26 |
+| prim_mirror | `cascode_mirror` at the DAC unit sizes, ratio 1 | IREF OUT VCAS VSS | 792.35 |
+| prim_ring | a p-tap ring around a 5 um x 5 um box | VSS | 38.19 |
+| prim_ring_dnw | the same ring on deep n-well | VSS VNW | 98.01 |
+
+The areas are those of the sign-off run of 2026-12-20
+(`signoff run signoff/prims.toml`). The two rings contain no device, and
+signoff's LVS refuses a schematic without one, so their LVS items stay
+open with a reason that starts with 'tool:'. The ring tests in
+`tests/test_prims.py` stand in for them.
+
+The mirror bench is netlisted from `xschem/mirror_tb.sch`. `make` writes
+it to `build/benches/mirror.sp`, and `make benches` copies it to
+`benches/mirror.sp`, which you commit after any change of the testbench or
+of the sizes, because signoff holds the committed deck to the fresh one.
+IREF is 10 uA from VDD, and the output is swept from 1.2 V to VDD. VCAS is
+held by a source at 2.05 V until the DAC's bias branch exists. Runs of
+`mirror_op.py` with `--vcas` in steps of 0.05 V on the extracted mirror
+found every device saturated at every corner from 1.90 V to 2.20 V, with
+margins of only 2 mV and 37 mV at those two ends, so the bias branch must
+land well inside that window.
+`python3 benches/mirror_op.py build/extracted/prim_mirror.spice`, after
+`signoff extract signoff/prims.toml prim_mirror`, prints the margin
+vds - vdsat of each device at OUT = 1.2 V.
+
+The copy errors below come from the same sign-off run, and the margins
+from `mirror_op.py` on its extracted netlist.
+
+| Corner | Copy error (%) | Least vds - vdsat at OUT = 1.2 V (V) |
+|---|---|---|
+| tt | 0.053 | 0.231 (output cascode) |
+| ss | 0.106 | 0.122 (output source) |
+| ff | 0.048 | 0.272 (output cascode) |
 
 ## CI time
 
