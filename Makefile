@@ -29,8 +29,8 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh
 
 decks: $(DECKS)
 
-build/benches/%.sp: xschem/%_tb.sch xschem/*.sch xschem/*.sym xschem/bench.sh
-	xschem/bench.sh $*_tb $@ "$(TITLE_$*)"
+build/benches/%.sp: xschem/%_tb.sch xschem/*.sch xschem/*.sym xschem/netlist.sh
+	xschem/netlist.sh $*_tb $@ "$(TITLE_$*)"
 
 # Copy the fresh decks over the committed ones, which signoff holds to build/benches
 benches: $(DECKS)

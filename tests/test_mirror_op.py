@@ -1,8 +1,6 @@
 """Mirror saturation margins"""
 
 import importlib.util
-import os
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -25,16 +23,10 @@ def test_netlist_without_a_cascode_fails():
         mirror_op.fingers((CASES / "mirror_op_no_cascode.spice").read_text())
 
 
-def test_vds_against_node_voltages(tmp_path):
+def test_vds_against_node_voltages(tmp_path, netlist):
     """Each device's vds at tt against the node voltages of the same run, so
     that a swapped terminal or sign shows."""
-    home = tmp_path / "home"
-    home.mkdir()
-    netlist = tmp_path / "prim_mirror.spice"
-    print("netlisting prim_mirror")
-    subprocess.run([str(ROOT / "xschem" / "netlist.sh"), "prim_mirror", str(netlist)], cwd=ROOT, check=True,
-                   env=dict(os.environ, HOME=str(home)), capture_output=True)
-    text = netlist.read_text()
+    text = netlist("prim_mirror")
     print("running the operating point at tt")
     devices, nodes = mirror_op.run(("tt", 3.3, 27), text, mirror_op.fingers(text), 2.05, tmp_path / "tt")
     print(f"nodes {nodes}")

@@ -1,8 +1,6 @@
 # Primitive test cells
 
 import json
-import os
-import subprocess
 from pathlib import Path
 
 import klayout.db as kdb
@@ -21,23 +19,6 @@ def build(name):
     layout.dbu = tech.DBU
     drawn = prims.CELLS[name](layout)
     return layout, drawn
-
-
-def netlist(cell, folder):
-    home = folder / "home"
-    home.mkdir()
-    output = folder / f"{cell}.spice"
-    print(f"netlisting {cell}")
-    result = subprocess.run(
-        [str(ROOT / "xschem" / "netlist.sh"), cell, str(output)],
-        cwd=ROOT,
-        env=dict(os.environ, HOME=str(home)),
-        capture_output=True,
-        text=True,
-    )
-    print(result.stdout, end="")
-    assert result.returncode == 0, result.stderr
-    return output.read_text()
 
 
 @pytest.mark.parametrize("name", sorted(prims.CELLS))
@@ -104,9 +85,9 @@ def test_ring_dnw_has_both_rings():
 
 
 @pytest.mark.parametrize("cell, count", [("prim_nmos", 1), ("prim_mirror", 5)])
-def test_prim_schematic_sizes(cell, count, tmp_path):
+def test_prim_schematic_sizes(cell, count, netlist):
     design = json.loads((ROOT / "design" / "sizes.json").read_text())
-    text = netlist(cell, tmp_path)
+    text = netlist(cell)
 
     ports, elements = sizes.parse_subckt(text, cell)
     print(f"found {len(elements)} devices")

@@ -1,8 +1,6 @@
 """Schematic sizes"""
 
 import json
-import os
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -30,25 +28,8 @@ def case(name):
     return (CASES / f"sizes_dac16_unit_{name}.spice").read_text()
 
 
-def netlist(cell, folder):
-    home = folder / "home"
-    home.mkdir()
-    output = folder / f"{cell}.spice"
-    print(f"netlisting {cell}")
-    result = subprocess.run(
-        [str(ROOT / "xschem" / "netlist.sh"), cell, str(output)],
-        cwd=ROOT,
-        env=dict(os.environ, HOME=str(home)),
-        capture_output=True,
-        text=True,
-    )
-    print(result.stdout, end="")
-    assert result.returncode == 0, result.stderr
-    return output.read_text()
-
-
-def test_dac16_unit_schematic(tmp_path, design_sizes):
-    text = netlist("dac16_unit", tmp_path)
+def test_dac16_unit_schematic(netlist, design_sizes):
+    text = netlist("dac16_unit")
 
     ports, elements = sizes.parse_subckt(text, "dac16_unit")
     print(f"found {len(elements)} devices")

@@ -1,13 +1,16 @@
 #!/usr/bin/env bash
-# Subcircuit netlist of one xschem cell
+# Netlist of one xschem cell or testbench
+# With a TITLE the schematic is a testbench, and the whole deck is kept
+# under that title line; without one, only the cell's .subckt is kept.
 set -euo pipefail
 
-if [ $# -ne 2 ]; then
-  echo "usage: xschem/netlist.sh CELL OUTFILE" >&2
+if [ $# -lt 2 ] || [ $# -gt 3 ]; then
+  echo "usage: xschem/netlist.sh CELL OUTFILE [TITLE]" >&2
   exit 2
 fi
 cell=$1
 outfile=$2
+title=${3:-}
 xschem_dir=$(cd "$(dirname "$0")" && pwd)
 schematic=$xschem_dir/$cell.sch
 
@@ -29,10 +32,12 @@ echo "netlist.sh: netlisting $cell into $outfile"
 # Run xschem in batch
 # The undo store is kept in memory because xschem fails when ten or more
 # processes start within one second.
+settings='set undo_type memory'
+[ -n "$title" ] || settings="$settings; set top_is_subckt 1"
 status=0
 xschem -n -s -q -x -r \
   --rcfile "$xschem_dir/xschemrc" \
-  --tcl 'set undo_type memory; set top_is_subckt 1' \
+  --tcl "$settings" \
   -o "$work" -N "$cell.spice" \
   "$schematic" >"$work/xschem.log" 2>&1 || status=$?
 
@@ -50,6 +55,20 @@ if [ ! -s "$raw" ]; then
 fi
 if grep -q 'IS MISSING' "$raw"; then
   fail "symbols were not found"
+fi
+
+# Keep a testbench whole, under its title and without absolute paths
+# The deck is committed, so it must not depend on where the checkout lies.
+if [ -n "$title" ]; then
+  grep -q '^\.end' "$raw" || fail "the deck has no .end"
+  {
+    echo "* $title"
+    echo "* Generated from xschem/$cell.sch by make benches. Edit the testbench, not this file."
+    grep -v -e '^\*\* sch_path:' -e '^\*\* sym_path:' "$raw"
+  } >"$work/$cell.deck"
+  mkdir -p "$(dirname "$outfile")"
+  mv "$work/$cell.deck" "$outfile"
+  exit 0
 fi
 
 # Keep the subcircuit only

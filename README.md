@@ -146,7 +146,7 @@ named package is served, so nothing is replaced by another.
 | `design/sizing.toml` | the sizing grid, bounds and fixed sizes |
 | `design/sizes.json` | device sizes for layouts and schematics, written by `make size` |
 | `benches/studies/` | study decks that are not part of sign-off |
-| `xschem/` | schematics, symbols, testbenches, `netlist.sh` and `bench.sh` |
+| `xschem/` | schematics, symbols, testbenches and `netlist.sh` |
 | `benches/` | ngspice decks netlisted from the testbenches, and `mirror_op.py` |
 | `signoff/` | configurations, the locked limits, and `pending` |
 | `doc/design_review.rst` | findings against the design and what covers each |
