@@ -75,6 +75,11 @@ def run(corner, netlist, chosen, vcas, folder):
     return devices, nodes
 
 
+def least(results):
+    """Least margin over the corners and devices, with where it lies."""
+    return min((margin, process, role) for process, margins in results.items() for role, margin in margins.items())
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="vds - vdsat of each mirror device at OUT = 1.2 V")
     parser.add_argument("netlist", help="extracted prim_mirror, as signoff extract writes it")
@@ -90,13 +95,14 @@ def main(argv=None):
     print(f"VCAS = {args.vcas} V, OUT = 1.2 V, IREF = 10 uA")
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = [pool.submit(run, corner, netlist, chosen, args.vcas, Path(args.run) / corner[0]) for corner in CORNERS]
-        results = [{role: vds - vdsat for role, (vds, vdsat) in job.result()[0].items()} for job in jobs]
+        results = {corner[0]: {role: vds - vdsat for role, (vds, vdsat) in job.result()[0].items()}
+                   for corner, job in zip(CORNERS, jobs)}
 
     print(f"{'corner':8}" + "".join(f"{role:>13}" for role in GROUPS))
-    worst = min(min(margins.values()) for margins in results)
-    for (process, _, _), margins in zip(CORNERS, results):
+    for process, margins in results.items():
         print(f"{process:8}" + "".join(f"{margins[role]:13.3f}" for role in GROUPS))
-    print(f"least vds - vdsat = {worst:.3f} V")
+    worst, process, role = least(results)
+    print(f"least vds - vdsat = {worst:.3f} V ({role} at {process})")
     return 0 if worst > 0 else 1
 
 

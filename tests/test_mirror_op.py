@@ -23,6 +23,14 @@ def test_netlist_without_a_cascode_fails():
         mirror_op.fingers((CASES / "mirror_op_no_cascode.spice").read_text())
 
 
+def test_least_margin_in_either_order():
+    low = {"source out": 0.122, "cascode out": 0.156}
+    high = {"source out": 0.262, "cascode out": 0.231}
+    for results in ({"ss": low, "tt": high}, {"tt": high, "ss": low}):
+        assert mirror_op.least(results) == (0.122, "ss", "source out")
+    assert mirror_op.least({"tt": {"source out": 0.3, "cascode out": -0.01}}) == (-0.01, "tt", "cascode out")
+
+
 def test_vds_against_node_voltages(tmp_path, netlist):
     """Each device's vds at tt against the node voltages of the same run, so
     that a swapped terminal or sign shows."""
