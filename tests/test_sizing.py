@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from onetile.sizing import operating_point
-from onetile.sizing.__main__ import candidates, corners, steps
+from onetile.sizing.__main__ import candidates, corners, on_edge, steps
 from onetile.sizing.models import SizingError, bin_edges, mismatch_constant
 from onetile.sizing.operating_point import Candidate, Corner, Point
 from onetile.sizing.pelgrom import Bounds, pick, predict
@@ -57,6 +57,15 @@ def test_bin_edges_from_the_kit():
     assert 0.42 not in w_edges and 0.5 not in l_edges
 
 
+def test_bin_edges_of_a_small_table():
+    assert bin_edges(NFET, path=CASES / "models_fet_good.spice") == ([3.0], [8.0])
+
+
+def test_bin_edges_of_a_garbled_table_fail():
+    with pytest.raises(SizingError, match="lacks lmin, lmax, wmin or wmax"):
+        bin_edges(NFET, path=CASES / "models_fet_garbled.spice")
+
+
 def test_bin_edges_of_an_unknown_device():
     with pytest.raises(SizingError, match="no .subckt nokit_nfet"):
         bin_edges("nokit_nfet")
@@ -83,6 +92,20 @@ def test_grid_off_the_kit_grid_fails():
 def test_limits_without_corners_fail():
     with pytest.raises(SizingError, match="has no"):
         corners(CASES / "sizing_limits_no_corner.toml")
+
+
+def test_limits_garbled_fail():
+    with pytest.raises(SizingError, match="cannot read"):
+        corners(CASES / "sizing_limits_garbled.toml")
+
+
+def test_pick_on_the_grid_edge_is_refused():
+    grid = [Candidate(w, l, 4) for l in (9.9, 10.0, 10.1) for w in (1.30, 1.35, 1.40)]
+    assert not on_edge(Candidate(1.35, 10.0, 4), grid)
+    for pick_ in (Candidate(1.30, 10.0, 4), Candidate(1.40, 10.0, 4),
+                  Candidate(1.35, 9.9, 4), Candidate(1.35, 10.1, 4)):
+        assert on_edge(pick_, grid)
+    assert on_edge(Candidate(1.35, 10.0, 4), list(reversed(grid[3:])))
 
 
 def test_limits_missing_fail():

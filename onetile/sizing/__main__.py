@@ -50,6 +50,13 @@ def candidates(source, w_edges, l_edges):
     return grid, kept
 
 
+def on_edge(chosen, kept):
+    """True where the pick has the least or greatest W per finger or L of the grid."""
+    widths = [c.w_finger for c in kept]
+    lengths = [c.l for c in kept]
+    return chosen.w_finger in (min(widths), max(widths)) or chosen.l in (min(lengths), max(lengths))
+
+
 def figures(candidate, verdict, points):
     rows = {}
     for name, point in points.items():
@@ -87,9 +94,7 @@ def size(config_path, out_path, run_folder, jobs):
     best, verdicts = pick(kept, points, constant.value, bounds, bound_corner.vdd)
     free, _ = pick(kept, points, constant.value, bounds, bound_corner.vdd, headroom_bounds=False)
     chosen = best.candidate
-    edge_w = {min(c.w_finger for c in kept), max(c.w_finger for c in kept)}
-    edge_l = {min(c.l for c in kept), max(c.l for c in kept)}
-    if chosen.w_finger in edge_w or chosen.l in edge_l:
+    if on_edge(chosen, kept):
         raise SizingError(f"the pick {chosen} lies on the edge of the search grid: widen it")
     index = kept.index(chosen)
     at = {name: row[index] for name, row in points.items()}

@@ -97,7 +97,7 @@ def bin_edges(device, path=None, root=None):
     # Collect the bin limits of each .model base.N
     bins = []
     for block in re.finditer(rf"^\.model\s+{re.escape(base)}\.\d+\s+\w+\s*\n((?:\+.*\n)+)", text, re.M):
-        limits = dict(re.findall(r"\b(lmin|lmax|wmin|wmax)\s*=\s*(" + NUMBER + ")", block.group(1)))
+        limits = dict(re.findall(r"\b(lmin|lmax|wmin|wmax)\s*=\s*(" + NUMBER + r")(?=\s|$)", block.group(1)))
         if set(limits) != {"lmin", "lmax", "wmin", "wmax"}:
             raise SizingError(f"{path}: a bin of {base} lacks lmin, lmax, wmin or wmax")
         bins.append({key: round(float(value) * 1e6, 4) for key, value in limits.items()})

@@ -1,0 +1,16 @@
+* nfet_g5v0d10v5 with four bins
+.subckt  sky130_fd_pr__nfet_g5v0d10v5  d g s b  mult=1
+Msky130_fd_pr__nfet_g5v0d10v5  d g s b nhv_model l = {l} w = {w}
+.ends sky130_fd_pr__nfet_g5v0d10v5
+.model nhv_model.1 nmos
++ level = 54 lmin = 8E-6 lmax = 2.02E-5 wmin = 3E-6
++ wmax = 1.01E-3 version = 4.5
+.model nhv_model.2 nmos
++ level = 54 lmin = 4E-6 lmax = 8E-6 wmin = 3E-6
++ wmax = 1.01E-3 version = 4.5
+.model nhv_model.3 nmos
++ level = 54 lmin = 8E-6 lmax = 2.02E-5 wmin = 4.2E-7
++ wmax = 3E-6 version = 4.5
+.model nhv_model.4 nmos
++ level = 54 lmin = 4E-6 lmax = 8E-6 wmin = 4.2E-7
++ wmax = 3E-6 version = 4.5

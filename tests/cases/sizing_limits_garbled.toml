@@ -1,0 +1,3 @@
+# garbled limits
+[[corner]
+name = "tt"
