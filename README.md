@@ -254,8 +254,8 @@ HOME, held to two cores with `taskset -c 0,1`.
 | Step | Time |
 |---|---|
 | tools and install | 2 s |
-| `make test` | 30 s |
-| `make` | 10 s |
-| `make size-check` | 70 s |
-| `make signoff` (dac16 and prims) | 15 s |
-| whole `.ci/run` | 127 s |
+| `make test` | 22 s |
+| `make` | 7 s |
+| `make size-check` | 64 s |
+| `make signoff` (dac16 and prims) | 11 s |
+| whole `.ci/run` | 106 s |
