@@ -1,16 +1,18 @@
 # onetile-cells build
 
 PYTHON ?= python3
-CELLS := dac16_unit prim_nmos prim_pmos prim_mirror prim_ring prim_ring_dnw
+CELLS := dac16_unit prim_nmos prim_pmos prim_mirror prim_ring prim_ring_dnw prim_pair prim_array
 CONFIGS := $(filter-out %.limits,$(basename $(notdir $(wildcard signoff/*.toml))))
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BENCHES := mirror
+ARRAYS := prim_array
+BENCHES := mirror pair
 DECKS := $(BENCHES:%=build/benches/%.sp)
 TITLE_mirror := mirror bench: prim_mirror copy error, OUT 1.2 V to VDD
+TITLE_pair := pair bench: prim_pair input offset, one sample
 
-.PHONY: all install layouts netlists decks benches signoff size size-check study-cm-sink test clean
+.PHONY: all install layouts netlists decks benches signoff size size-check study-cm-sink centroid-check areas test clean
 
 all: install layouts netlists decks
 
@@ -42,6 +44,16 @@ signoff: layouts netlists decks
 	  echo "signoff run signoff/$$config.toml"; \
 	  signoff run signoff/$$config.toml || exit 1; \
 	done
+
+# Check that every unit of each array has its centroid at the array centre
+centroid-check: $(ARRAYS:%=build/gds/%.gds)
+	@for cell in $(ARRAYS); do \
+	  $(PYTHON) -m onetile.checks.centroid build/gds/$$cell.gds build/gds/$$cell.json || exit 1; \
+	done
+
+# Tabulate the primitive areas into the committed page
+areas:
+	$(PYTHON) -m onetile.views.areas --out doc/primitive_areas.md
 
 # Size the unit current source from the kit's models
 size:

@@ -34,6 +34,8 @@ def build(name, out_dir):
         "rings": drawn.rings,
         "devices": drawn.devices,
     }
+    if drawn.array:
+        manifest["array"] = drawn.array
     (out_dir / f"{name}.json").write_text(json.dumps(manifest, indent=2) + "\n")
     return gds
 

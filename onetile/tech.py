@@ -36,6 +36,7 @@ RULES = {
     "difftap.1": 0.15,
     "difftap.2": 0.42,
     "difftap.3": 0.27,
+    "lu.2": 15.0,
     "hvdifftap.14": 0.29,
     "hvdifftap.15a": 0.30,
     "hvdifftap.15b": 0.37,
@@ -62,6 +63,7 @@ RULES = {
     "poly.7": 0.25,
     "poly.8": 0.13,
     "npc.1": 0.27,
+    "npc.2": 0.27,
     "npc.4": 0.09,
     "psd.1": 0.38,
     "psd.5a": 0.125,
@@ -135,6 +137,12 @@ def device(name):
         known = ", ".join(sorted(DEVICES))
         raise LayoutError(f"unknown device '{name}' (known: {known})")
     return DEVICES[name]
+
+
+def whole(name, value, least):
+    """Refuse a count that is not a whole number of at least `least`."""
+    if not isinstance(value, int) or isinstance(value, bool) or value < least:
+        raise LayoutError(f"{name} must be a whole number of {least} or more, got {value!r}")
 
 
 def nm(value_um):

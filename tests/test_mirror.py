@@ -8,22 +8,14 @@ from onetile.primitives import cascode_mirror, mos
 from onetile.primitives.mirror import interleave
 from onetile.tech import LayoutError
 
+from layouts import mos_devices, new_layout, region
+
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 ABBA = ["VSS", "A", "B", "B", "A", "VSS"]
 
 # DAC unit sizes: source 4 x 1.35 um by 10 um, cascode 2 x 1.5 um by 1 um
 UNIT = (NFET, 1.35, 10.0, 4, 1.5, 1.0, 2)
-
-
-def new_layout():
-    layout = kdb.Layout()
-    layout.dbu = tech.DBU
-    return layout
-
-
-def region(layout, cell, name, purpose=None):
-    return kdb.Region(cell.begin_shapes_rec(tech.layer(layout, name, purpose))).merged()
 
 
 def gates(layout, cell):
@@ -94,11 +86,20 @@ def test_shared_diffusion_same_as_default():
         assert difference.is_empty(), name
 
 
+def test_shared_diffusion_least_width():
+    # Two buses at 0.72 um per finger drew clean of via.5a in a signoff DRC run, and 5 nm less is refused
+    print("two drain buses at 0.72 um and 0.715 um per finger")
+    layout = new_layout()
+    mos(layout, NFET, 0.72, 1.0, 4, "top", drains=["A", "B"], source="VSS")
+    with pytest.raises(LayoutError, match="2 drain buses need w of at least 0.720 um"):
+        mos(new_layout(), NFET, 0.715, 1.0, 4, "top", drains=["A", "B"], source="VSS")
+
+
 @pytest.mark.parametrize("drains, fingers, w, message", [
     (ABBA, 10, 1.35, "6 drain columns serve 12 fingers"),
     (["VSS", "G", "VSS"], 6, 1.35, "other than 'G'"),
     (["VSS", "VSS"], 4, 1.35, "every drain column is on the source net"),
-    (["A", "B", "C"], 6, 0.9, "3 drain buses need w of at least 1.060 um"),
+    (["A", "B", "C"], 6, 0.9, "3 drain buses need w of at least 1.120 um"),
     ([], 2, 1.35, "drains must be a list"),
 ])
 def test_shared_diffusion_bad(drains, fingers, w, message):
@@ -166,36 +167,11 @@ def test_mirror_area_by_hand():
 
 
 def extracted_devices(gds, name):
-    """Flat MOS devices of a GDS with the nets that its labels name."""
+    """Flat MOS fingers of a GDS as ([source, gate, drain], position) pairs."""
     layout = kdb.Layout()
     layout.read(str(gds))
-    top = layout.cell(name)
-    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
-    layers = {key: l2n.make_layer(layout.layer(*tech.LAYERS[key]), key)
-              for key in ("diff", "poly", "licon", "li1", "mcon", "met1", "via", "met2")}
-    texts = {key: l2n.make_text_layer(layout.layer(tech.LAYERS[key][0], tech.LABEL_PURPOSE), f"{key}_label")
-             for key in ("met1", "met2")}
-    gate = layers["poly"] & layers["diff"]
-    sd = layers["diff"] - gate
-    bulk = l2n.make_layer("bulk")
-    l2n.extract_devices(kdb.DeviceExtractorMOS4Transistor("NFET"),
-                        {"SD": sd, "G": gate, "P": layers["poly"], "W": bulk})
-    stack = [sd, layers["licon"], layers["li1"], layers["mcon"], layers["met1"], layers["via"], layers["met2"]]
-    for lower, upper in zip(stack, stack[1:]):
-        l2n.connect(lower, upper)
-    l2n.connect(layers["poly"], layers["licon"])
-    for key, text in texts.items():
-        l2n.connect(layers[key], text)
-    for layer in stack + [layers["poly"], bulk]:
-        l2n.connect(layer)
-    l2n.extract_netlist()
-    netlist = l2n.netlist()
-    netlist.flatten()
-    devices = []
-    for device in netlist.circuit_by_name(name).each_device():
-        nets = [device.net_for_terminal(i).expanded_name() for i in range(3)]
-        devices.append((nets, device.trans.disp))
-    return devices
+    return [([d["source"], d["gate"], d["drain"]], kdb.DPoint(d["x"], d["y"]))
+            for d in mos_devices(layout, layout.cell(name))]
 
 
 def test_mirror_centroids_from_gds(tmp_path):
@@ -252,7 +228,7 @@ def test_mirror_ratio_two_centroids(tmp_path):
     (UNIT, {"dummies": 1}, "dummies at each end must be even"),
     (UNIT, {"dummies": -2}, "dummies must be a whole number of 0 or more"),
     ((NFET, 1.35, 10.0, 4, 1.5, 1.0, 0), {}, "cascode_fingers must be a whole number"),
-    ((NFET, 0.5, 10.0, 4, 1.5, 1.0, 2), {}, "2 drain buses need w of at least 0.660 um"),
+    ((NFET, 0.5, 10.0, 4, 1.5, 1.0, 2), {}, "2 drain buses need w of at least 0.720 um"),
     ((NFET, 1.35, 10.0, 4, 1.5, 0.45, 2), {}, "under the minimum 0.5 um"),
     ((NFET, 1.352, 10.0, 4, 1.5, 1.0, 2), {}, "off the 0.005 um grid"),
     ((PFET, 1.35, 10.0, 4, 1.5, 1.0, 2), {}, "needs an nfet"),

@@ -7,18 +7,10 @@ from onetile import tech
 from onetile.primitives import guard_ring, mos, opening
 from onetile.tech import LayoutError
 
+from layouts import new_layout, region
+
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
-
-
-def new_layout():
-    layout = kdb.Layout()
-    layout.dbu = tech.DBU
-    return layout
-
-
-def region(layout, cell, name):
-    return kdb.Region(cell.begin_shapes_rec(tech.layer(layout, name))).merged()
 
 
 def gates(layout, cell):

@@ -38,7 +38,7 @@ def test_ports_labelled_in_top_cell(name):
         assert pin.box in boxes
 
 
-@pytest.mark.parametrize("name, tap", [("prim_nmos", "p"), ("prim_pmos", "n"), ("prim_mirror", "p")])
+@pytest.mark.parametrize("name, tap", [("prim_nmos", "p"), ("prim_pmos", "n"), ("prim_mirror", "p"), ("prim_pair", "p")])
 def test_devices_inside_their_ring(name, tap):
     layout, drawn = build(name)
     top = drawn.cell
@@ -84,7 +84,7 @@ def test_ring_dnw_has_both_rings():
     assert (inner - dnwell).is_empty()
 
 
-@pytest.mark.parametrize("cell, count", [("prim_nmos", 1), ("prim_mirror", 5)])
+@pytest.mark.parametrize("cell, count", [("prim_nmos", 1), ("prim_mirror", 5), ("prim_array", 17)])
 def test_prim_schematic_sizes(cell, count, netlist):
     design = json.loads((ROOT / "design" / "sizes.json").read_text())
     text = netlist(cell)
@@ -115,3 +115,15 @@ def test_mirror_case_reported(name, expected):
     mismatches = sizes.compare(text, table, "prim_mirror")
     print("\n".join(mismatches))
     assert mismatches == [expected]
+
+
+@pytest.mark.parametrize("width, expected", [
+    ("59.4", []),
+    ("58.3", ["XM17 (source): W/nf=1.325, sizes.json has 1.35"]),
+])
+def test_array_dummies_per_finger(width, expected):
+    table = json.loads((CASES / "sizes_prims.json").read_text())
+    text = (CASES / "sizes_prim_array.spice").read_text().replace("W=59.4", f"W={width}")
+    mismatches = sizes.compare(text, table, "prim_array")
+    print("\n".join(mismatches))
+    assert mismatches == expected

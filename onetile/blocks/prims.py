@@ -3,7 +3,7 @@
 import klayout.db as kdb
 
 from onetile.blocks.dac16_unit import _per_finger, load_sizes
-from onetile.primitives import Drawn, cascode_mirror, guard_ring, mos, opening
+from onetile.primitives import Drawn, cascode_mirror, centroid_array, guard_ring, mos, opening, pair
 from onetile.route import Pin, area_um2, label
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -18,6 +18,8 @@ PORTS = {
     "prim_mirror": ["IREF", "OUT", "VCAS", "VSS"],
     "prim_ring": ["VSS"],
     "prim_ring_dnw": ["VSS", "VNW"],
+    "prim_pair": ["DA", "DB", "GA", "GB", "S", "B"],
+    "prim_array": [f"U{i}" for i in range(16)] + ["G", "VSS"],
 }
 
 
@@ -84,10 +86,24 @@ def prim_ring_dnw(layout, name="prim_ring_dnw"):
     return _ring_alone(layout, name, dnw=True)
 
 
+def prim_pair(layout, name="prim_pair"):
+    """An nfet pair, ABBA, 4 fingers of 2 x 1.5 um a side, one dummy column at each end."""
+    return pair(layout, NFET, 2.0, 1.5, 4, pattern="ABBA", dummies=1, name=name)
+
+
+def prim_array(layout, name="prim_array"):
+    """16 DAC unit sources of four segments each, one ring of dummies."""
+    source = load_sizes()["source"]
+    return centroid_array(layout, source["device"], _per_finger(source), source["l"], 16,
+                          segments=source["fingers"], columns=4, dummy_rings=1, name=name)
+
+
 CELLS = {
     "prim_nmos": prim_nmos,
     "prim_pmos": prim_pmos,
     "prim_mirror": prim_mirror,
     "prim_ring": prim_ring,
     "prim_ring_dnw": prim_ring_dnw,
+    "prim_pair": prim_pair,
+    "prim_array": prim_array,
 }

@@ -21,12 +21,18 @@ GATE_ROLES = {
         "IREF": ("source", 3),
         "VCAS": ("cascode", 2),
     },
+    # The dummy segments are one device of many fingers, each a source finger
+    "prim_array": {
+        "G": ("source", 16),
+        "VSS": ("source", 1, "finger"),
+    },
 }
 
 # Cells drawn at another cell's sizes
 SIZE_ROWS = {
     "prim_nmos": "dac16_unit",
     "prim_mirror": "dac16_unit",
+    "prim_array": "dac16_unit",
 }
 
 PARAMETER = re.compile(r"""(\w+)\s*=\s*('[^']*'|"[^"]*"|\{[^}]*\}|\S+)""")
@@ -112,7 +118,7 @@ def off_by(actual, expected):
     return abs(actual - expected) > TOLERANCE * abs(expected)
 
 
-def check_element(element, role, row):
+def check_element(element, role, row, per_finger=False):
     messages = []
     label = f"{element.name} ({role})"
 
@@ -131,7 +137,11 @@ def check_element(element, role, row):
     if fingers is None:
         fingers = 1.0
     expected = {"W": float(row["w"]), "L": float(row["l"]), "nf": float(row["fingers"])}
-    for key, actual in (("W", width), ("L", length), ("nf", fingers)):
+    checked = (("W", width), ("L", length), ("nf", fingers))
+    if per_finger:
+        expected = {"W/nf": expected["W"] / expected["nf"], "L": expected["L"]}
+        checked = (("W/nf", None if width is None else width / fingers), ("L", length))
+    for key, actual in checked:
         if actual is None:
             messages.append(f"{label}: no {key}")
         elif off_by(actual, expected[key]):
@@ -152,9 +162,12 @@ def compare(netlist_text, sizes, cell, gate_roles=None):
     if entry not in sizes:
         raise ValueError(f"sizes.json has no entry {entry}")
     rows = sizes[entry]
-    roles, counts = {}, {}
+    roles, counts, per_finger = {}, {}, set()
     for net, role in (gate_roles or GATE_ROLES[cell]).items():
-        roles[net.upper()], counts[net.upper()] = role if isinstance(role, tuple) else (role, 1)
+        role = role if isinstance(role, tuple) else (role, 1)
+        roles[net.upper()], counts[net.upper()] = role[:2]
+        if role[2:] == ("finger",):
+            per_finger.add(net.upper())
     _, elements = parse_subckt(netlist_text, cell)
     messages = []
 
@@ -180,5 +193,5 @@ def compare(netlist_text, sizes, cell, gate_roles=None):
         elif len(found[net]) != counts[net]:
             messages.append(f"{len(found[net])} devices with gate {net} ({role}), expected {counts[net]}: {names}")
         for element in found[net]:
-            messages.extend(check_element(element, role, rows[role]))
+            messages.extend(check_element(element, role, rows[role], net in per_finger))
     return messages

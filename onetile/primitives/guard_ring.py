@@ -90,6 +90,22 @@ def _ring_layers(cell, layout, inner, width, implant):
     return outer
 
 
+def tap_strip(cell, layout, box, tap="p"):
+    """Straight contacted tap along the long side of `box` (nm), as in one side of a ring."""
+    implant = "psdm" if tap == "p" else "nsdm"
+    for layer_name in ("tap", "li1", "met1"):
+        rect(cell, layout, layer_name, box.left, box.bottom, box.right, box.top)
+    d = rule("psd.5b")
+    rect(cell, layout, implant, box.left - d, box.bottom - d, box.right + d, box.top + d)
+    contact, mcon = rule("licon.1"), rule("ct.1")
+    across = box.bottom + (box.height() - contact) // 2
+    across_m = box.bottom + (box.height() - mcon) // 2
+    for along in cut_positions(box.left, box.right, contact, rule("licon.2"), rule("licon.7")):
+        _square(cell, layout, "licon", "x", along, across, contact)
+    for along in cut_positions(box.left, box.right, mcon, rule("ct.2"), rule("m1.5")):
+        _square(cell, layout, "mcon", "x", along, across_m, mcon)
+
+
 def _square(cell, layout, layer_name, axis, along, across, size):
     if axis == "x":
         rect(cell, layout, layer_name, along, across, along + size, across + size)

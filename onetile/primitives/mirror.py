@@ -6,16 +6,11 @@ from onetile import tech
 from onetile.primitives.guard_ring import guard_ring, opening
 from onetile.primitives.mos import Drawn, _check, _check_drains, mos
 from onetile.route import Pin, area_um2, label, rect, strap, via1_at
-from onetile.tech import LayoutError, rule
+from onetile.tech import LayoutError, rule, whole
 
 REFERENCE = "nref"
 OUTPUT = "nout"
 DUMMY = "VSS"
-
-
-def _whole(name, value, least):
-    if not isinstance(value, int) or isinstance(value, bool) or value < least:
-        raise LayoutError(f"{name} must be a whole number of {least} or more, got {value!r}")
 
 
 def interleave(fingers, ratio, dummies):
@@ -24,9 +19,9 @@ def interleave(fingers, ratio, dummies):
     The reference (nref) and output (nout) columns form a palindrome, so both
     centroids lie on the diffusion's centre (nref nout nout nref for ratio 1).
     """
-    _whole("fingers", fingers, 1)
-    _whole("ratio", ratio, 1)
-    _whole("dummies", dummies, 0)
+    whole("fingers", fingers, 1)
+    whole("ratio", ratio, 1)
+    whole("dummies", dummies, 0)
     if fingers % 2:
         raise LayoutError(f"unit fingers must be even, since each drain column serves two fingers, got {fingers}")
     if dummies % 2:
@@ -71,7 +66,7 @@ def cascode_mirror(layout, device, w, l, fingers, cascode_w, cascode_l, cascode_
     """
     spec = _check(device, w, l, 2, "top")
     _check(device, cascode_w, cascode_l, 1, "top")
-    _whole("cascode_fingers", cascode_fingers, 1)
+    whole("cascode_fingers", cascode_fingers, 1)
     if spec.polarity != "n":
         raise LayoutError(f"the mirror sits in a p-tap ring and needs an nfet, got {device}")
     drains = interleave(fingers, ratio, dummies)

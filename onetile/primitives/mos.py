@@ -18,6 +18,7 @@ class Drawn:
     rings: list = field(default_factory=list)
     diff: list = field(default_factory=list)
     columns: list = field(default_factory=list)
+    array: dict = field(default_factory=dict)
 
 
 def _check(device, w, l, fingers, gate, drains=None, source="S"):
@@ -53,7 +54,8 @@ def _check_drains(w, fingers, drains, source):
     buses = len(set(drains) - {source})
     if buses == 0:
         raise LayoutError(f"every drain column is on the source net {source}")
-    need = buses * _bus_height() + (buses - 1) * rule("m2.2")
+    # Keep via.5a's met1 enclosure of the outer vias on the drain strip
+    need = (buses - 1) * (_bus_height() + rule("m2.2")) + rule("via.1a") + 2 * rule("via.5a")
     if need > tech.nm(w):
         raise LayoutError(f"{buses} drain buses need w of at least {need * tech.DBU:.3f} um per finger, got {w} um")
 
@@ -71,6 +73,49 @@ def _bus_order(nets, source):
         first, last = spans.get(net, (index, index))
         spans[net] = (min(first, index), max(last, index))
     return sorted(spans, key=lambda net: (spans[net][1] - spans[net][0], spans[net][0]))
+
+
+def column_sizes():
+    """Contact, contact to gate, and the diffusion between two gates and beyond the last, in nm."""
+    contact = rule("licon.1")
+    to_gate = rule("licon.11")
+    outer = to_gate + contact + rule("licon.5c")
+    assert outer >= rule("poly.7")
+    return contact, to_gate, 2 * to_gate + contact, outer
+
+
+def contact_column(cell, layout, x, bottom, top):
+    """licon, li1 and mcon of one source or drain column, its contacts' left edge at x."""
+    contact, mcon = rule("licon.1"), rule("ct.1")
+    contact_ys = cut_positions(bottom, top, contact, rule("licon.2"), rule("licon.5c"))
+    mcon_ys = cut_positions(bottom, top, mcon, rule("ct.2"), rule("m1.5"))
+    for y in contact_ys:
+        rect(cell, layout, "licon", x, y, x + contact, y + contact)
+    li_bottom = min(contact_ys[0] - rule("li.5"), mcon_ys[0])
+    li_top = max(contact_ys[-1] + contact + rule("li.5"), mcon_ys[-1] + mcon)
+    rect(cell, layout, "li1", x, li_bottom, x + contact, li_top)
+    mx = x + (contact - mcon) // 2
+    for y in mcon_ys:
+        rect(cell, layout, "mcon", mx, y, mx + mcon, y + mcon)
+
+
+
+def poly_contacts(cell, layout, left, right, contact_y):
+    """licon, li1 and mcon along a poly bar from left to right.
+
+    Returns the contacts' left edges and the span that a met1 bar over them needs.
+    """
+    contact, mcon = rule("licon.1"), rule("ct.1")
+    xs = cut_positions(left, right, contact, rule("licon.2"), rule("licon.8a"))
+    for x in xs:
+        rect(cell, layout, "licon", x, contact_y, x + contact, contact_y + contact)
+    li_left = xs[0] - rule("li.5")
+    li_right = xs[-1] + contact + rule("li.5")
+    rect(cell, layout, "li1", li_left, contact_y, li_right, contact_y + contact)
+    mcon_xs = cut_positions(li_left, li_right, mcon, rule("ct.2"), 0)
+    for x in mcon_xs:
+        rect(cell, layout, "mcon", x, contact_y, x + mcon, contact_y + mcon)
+    return xs, (min(li_left, mcon_xs[0] - rule("m1.5")), max(li_right, mcon_xs[-1] + mcon + rule("m1.5")))
 
 
 def mos(layout, device, w, l, fingers=1, gate="top", name=None, drains=None, source="S"):
@@ -92,11 +137,7 @@ def mos(layout, device, w, l, fingers=1, gate="top", name=None, drains=None, sou
 
     width = tech.nm(w)
     length = tech.nm(l)
-    contact = rule("licon.1")
-    to_gate = rule("licon.11")
-    inner = 2 * to_gate + contact
-    outer = to_gate + contact + rule("licon.5c")
-    assert outer >= rule("poly.7")
+    contact, to_gate, inner, outer = column_sizes()
 
     # diffusion
     gates_x = [outer + i * (length + inner) for i in range(fingers)]
@@ -107,19 +148,9 @@ def mos(layout, device, w, l, fingers=1, gate="top", name=None, drains=None, sou
     columns = [rule("licon.5c")]
     columns += [gx + length + to_gate for gx in gates_x]
     centres = [x + contact // 2 for x in columns]
-    contact_ys = cut_positions(0, width, contact, rule("licon.2"), rule("licon.5c"))
-    mcon = rule("ct.1")
-    mcon_ys = cut_positions(0, width, mcon, rule("ct.2"), rule("m1.5"))
     strip = rule("via.1a") + 2 * rule("via.4a")
     for x in columns:
-        for y in contact_ys:
-            rect(cell, layout, "licon", x, y, x + contact, y + contact)
-        li_bottom = min(contact_ys[0] - rule("li.5"), mcon_ys[0])
-        li_top = max(contact_ys[-1] + contact + rule("li.5"), mcon_ys[-1] + mcon)
-        rect(cell, layout, "li1", x, li_bottom, x + contact, li_top)
-        mx = x + (contact - mcon) // 2
-        for y in mcon_ys:
-            rect(cell, layout, "mcon", mx, y, mx + mcon, y + mcon)
+        contact_column(cell, layout, x, 0, width)
 
     # gates and contact bar
     p_type = spec.polarity == "p"
@@ -133,21 +164,12 @@ def mos(layout, device, w, l, fingers=1, gate="top", name=None, drains=None, sou
         rect(cell, layout, "poly", gx, -rule("poly.8"), gx + length, bar_top)
     bar_left, bar_right = gates_x[0], gates_x[-1] + length
     rect(cell, layout, "poly", bar_left, bar_bottom, bar_right, bar_top)
-    bar_xs = cut_positions(bar_left, bar_right, contact, rule("licon.2"), rule("licon.8a"))
-    for x in bar_xs:
-        rect(cell, layout, "licon", x, bar_contact_y, x + contact, bar_contact_y + contact)
+    bar_xs, (m1_left, m1_right) = poly_contacts(cell, layout, bar_left, bar_right, bar_contact_y)
     grow = rule("licon.15")
     rect(cell, layout, "npc", bar_xs[0] - grow, bar_contact_y - grow,
          bar_xs[-1] + contact + grow, bar_contact_y + contact + grow)
-    li_left = bar_xs[0] - rule("li.5")
-    li_right = bar_xs[-1] + contact + rule("li.5")
-    rect(cell, layout, "li1", li_left, bar_contact_y, li_right, bar_contact_y + contact)
-    bar_mcon_xs = cut_positions(li_left, li_right, mcon, rule("ct.2"), 0)
-    for x in bar_mcon_xs:
-        rect(cell, layout, "mcon", x, bar_contact_y, x + mcon, bar_contact_y + mcon)
     bar_centre = bar_contact_y + contact // 2
-    gate_m1 = rect(cell, layout, "met1", min(li_left, bar_mcon_xs[0] - rule("m1.5")), bar_centre - strip // 2,
-                   max(li_right, bar_mcon_xs[-1] + mcon + rule("m1.5")), bar_centre + strip // 2)
+    gate_m1 = rect(cell, layout, "met1", m1_left, bar_centre - strip // 2, m1_right, bar_centre + strip // 2)
 
     # source strips and bus on met1, dummy drains with them
     bus_top = -rule("m1.2")

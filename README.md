@@ -119,7 +119,9 @@ Two commands do all of the set-up on a fresh machine:
 | `make size` | sizes the unit current source and writes `design/sizes.json` |
 | `make size-check` | sizes again into `build/size/` and compares with the committed file |
 | `make study-cm-sink` | runs the common-mode sink study of 16 elements into a bare integrator |
-| `.ci/run` | checks the tools, runs `make test`, `make`, `make size-check` and `make signoff`, and prints `signoff/pending` |
+| `make centroid-check` | checks from the GDS that every unit of each common-centroid array has its centroid at the array centre |
+| `make areas` | draws a few sizes of each primitive and writes `doc/primitive_areas.md` |
+| `.ci/run` | checks the tools, runs `make test`, `make`, `make centroid-check`, `make size-check` and `make signoff`, and prints `signoff/pending` |
 
 The project needs the sign-off command `signoff`, which is installed on the
 machine and not part of this repository. `make signoff` runs it. Only a run
@@ -137,11 +139,12 @@ named package is served, so nothing is replaced by another.
 | Path | Holds |
 |---|---|
 | `onetile/tech.py` | layers, and every rule value named after its rule |
-| `onetile/primitives/` | `mos()`, `guard_ring()` and `cascode_mirror()` |
+| `onetile/primitives/` | `mos()`, `guard_ring()`, `pair()`, `cascode_mirror()` and `centroid_array()` |
 | `onetile/route.py` | straps, cuts, via stacks and pin labels |
 | `onetile/blocks/` | `dac16_unit` and the prims test cells |
 | `onetile/sizing/` | the Pelgrom sizing tool behind `make size` |
-| `onetile/checks/` | the schematic sizes check |
+| `onetile/checks/` | the schematic sizes check and the centroid check |
+| `onetile/views/` | the primitive area table behind `make areas` |
 | `onetile/build.py` | writes `build/gds/CELL.gds` and its manifest `CELL.json` |
 | `design/sizing.toml` | the sizing grid, bounds and fixed sizes |
 | `design/sizes.json` | device sizes for layouts and schematics, written by `make size` |
@@ -150,7 +153,8 @@ named package is served, so nothing is replaced by another.
 | `benches/` | ngspice decks netlisted from the testbenches, and `mirror_op.py` |
 | `signoff/` | configurations, the locked limits, and `pending` |
 | `doc/design_review.rst` | findings against the design and what covers each |
-| `tests/` | pytest, with inputs in `tests/cases/` |
+| `doc/primitive_areas.md` | the area of a few sizes of each primitive, written by `make areas` |
+| `tests/` | pytest, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
 
 ## Primitives
 
@@ -200,14 +204,82 @@ both rows. Widths are given per finger.
 | VSS | met1 | ground, sources and guard ring |
 
 The unit must have an even number of fingers, because each drain column
-serves two. The sources need at least 0.66 um per finger to carry their two
+serves two. The sources need at least 0.72 um per finger to carry their two
 drain buses. A combination that cannot be placed symmetrically raises
 `LayoutError` before anything is drawn.
+
+## Matched pair
+
+`pair(layout, device, w, l, fingers, pattern, dummies)` draws a
+differential pair whose devices A and B share one source diffusion. Each
+drain column serves the two fingers beside it, and the columns follow the
+pattern ABBA (both centroids on the diffusion's centre) or ABAB (the
+centroids one column pitch apart). `fingers` counts the fingers of each
+device, a multiple of 4 for ABBA and of 2 for ABAB. Every finger has its own
+poly contact, above the diffusion for A and below it for B. `dummies` dummy
+columns at each end have their gates and drains on the body B, and the pair
+sits in a p-tap ring for an nfet or an n-tap ring in n-well for a pfet.
+
+| Port | Layer | Description |
+|---|---|---|
+| DA, DB | met2 | drains |
+| GA, GB | met1 | gates, A's bar above the diffusion and B's below |
+| S | met2 | common source |
+| B | met1 | body and guard ring |
+
+S, DA and DB run on three met2 buses across the diffusion, so `w` must be
+at least 1.12 um per finger.
+
+## Common-centroid array
+
+`centroid_array(layout, device, w, l, units, segments, columns, reference,
+dummy_rings, names)` draws `units` nfet current sources (and, with
+`reference`, one more unit named REF) that share a gate. Each unit is split
+into `segments` one-finger segments of `w` x `l` um. The active grid holds
+`columns` segments a row. Its positions pair up under a half turn about the
+array centre, and the pairs are dealt to the units in turn, so the centroid
+of every unit lies exactly on the centre. `dummy_rings` rings of dummy
+segments surround the grid, with gate, source and drain on VSS, and a p-tap
+ring encloses everything. `columns` and `segments` must be even, and the
+units must fill the rows exactly. Anything else raises `LayoutError` before
+anything is drawn.
+
+Segments sit in diffusion islands of two fingers that share a source on
+VSS, with the drains at the outer ends. The gates of a row are contacted
+above it on a met1 bar, and the dummy gates below it on the row's VSS bus.
+Each unit's drains join on one met3 track over every column that the unit
+uses, and the tracks end on a met2 bar for each unit, stacked above the
+ring. The gate bars join on a met2 spine over the left dummy column, which
+runs up to the same edge. Rows are grouped so that no diffusion lies 15 um
+or more from a p-tap (LU.2), with a contacted p-tap strip between groups.
+
+| Port | Layer | Description |
+|---|---|---|
+| U0 ... (or the given names), REF | met2 | unit drains, bars above the ring |
+| G | met2 | shared gate, top of the spine |
+| VSS | met1 | sources, dummies and guard ring |
+
+The manifest (`build/gds/CELL.json`) holds an `array` record with the grid,
+the dummy count and every unit's segment positions. `make centroid-check`
+runs `python3 -m onetile.checks.centroid` on each array cell. It extracts
+the connectivity of the GDS from diffusion to met3, finds every channel and
+the nets on its gate and both sides, and fails when a unit's segment count
+differs from the manifest, when a unit's centroid lies more than 5 nm from
+the centre of all unit segments, or when a dummy is not tied to VSS. It
+prints one line a unit and ends with CENTROID PASS or CENTROID FAIL.
+
+## Primitive areas
+
+Every primitive returns the area of its bounding box in um2.
+`doc/primitive_areas.md` tabulates a few sizes of each, and `make areas`
+writes it afresh. A test compares the committed page with a fresh one, so
+run `make areas` and commit the page after a change that moves an area.
 
 ## Primitive test cells
 
 The prims configuration signs off one instance of each primitive at the
-DAC unit sizes.
+DAC unit sizes. The pair has sizes of its own, those of an amplifier's
+input pair.
 
 | Cell | Contains | Ports | Area (um2) |
 |---|---|---|---|
@@ -216,6 +288,8 @@ DAC unit sizes.
 | prim_mirror | `cascode_mirror` at the DAC unit sizes, ratio 1 | IREF OUT VCAS VSS | 792.35 |
 | prim_ring | a p-tap ring around a 5 um x 5 um box | VSS | 38.19 |
 | prim_ring_dnw | the same ring on deep n-well | VSS VNW | 98.01 |
+| prim_pair | an nfet pair, ABBA, 4 fingers of 2 um x 1.5 um a device, one dummy column at each end | DA DB GA GB S B | 103.00 |
+| prim_array | 16 DAC unit sources of 4 segments on a 16 x 4 grid, one dummy ring | U0 ... U15 G VSS | 3324.43 |
 
 The areas are those of the sign-off run of 2026-12-20
 (`signoff run signoff/prims.toml`). The two rings contain no device, and
@@ -236,6 +310,15 @@ land well inside that window.
 `python3 benches/mirror_op.py build/extracted/prim_mirror.spice`, after
 `signoff extract signoff/prims.toml prim_mirror`, prints the margin
 vds - vdsat of each device at OUT = 1.2 V.
+
+The pair bench (`xschem/pair_tb.sch`, deck `benches/pair.sp`) holds both
+drains at VDD - 1 V, drives GB at VDD / 2 and a 10 uA tail from S, sweeps
+GA - GB over +-50 mV, and prints `vos_mv`, the differential gate voltage at
+which the drain currents are equal. The stretch row pair_offset takes the
+sigma of 40 samples. The sign-off run of 2026-12-20 measured 2.85 mV at tt,
+against 11.6 mV um / sqrt(8 um x 1.5 um) = 3.35 mV from the kit's pair
+constant. The sigma of 40 samples has a standard error of about 11 %, so
+the two differ by 1.3 standard errors.
 
 The copy errors below come from the same sign-off run, and the margins
 from `mirror_op.py` on its extracted netlist.
