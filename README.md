@@ -337,8 +337,9 @@ HOME, held to two cores with `taskset -c 0,1`.
 | Step | Time |
 |---|---|
 | tools and install | 2 s |
-| `make test` | 22 s |
-| `make` | 7 s |
-| `make size-check` | 64 s |
-| `make signoff` (dac16 and prims) | 11 s |
-| whole `.ci/run` | 106 s |
+| `make test` | 33 s |
+| `make` | 10 s |
+| `make centroid-check` | under 1 s |
+| `make size-check` | 63 s |
+| `make signoff` (dac16 and prims) | 24 s |
+| whole `.ci/run` | 132 s |
