@@ -1,18 +1,18 @@
 # onetile-cells build
 
 PYTHON ?= python3
-CELLS := dac16_unit prim_nmos prim_pmos prim_mirror prim_ring prim_ring_dnw prim_pair prim_array
+CELLS := dac16 dac16_unit prim_nmos prim_pmos prim_mirror prim_ring prim_ring_dnw prim_pair prim_array
 CONFIGS := $(filter-out %.limits,$(basename $(notdir $(wildcard signoff/*.toml))))
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-ARRAYS := prim_array
+ARRAYS := prim_array dac16
 BENCHES := mirror pair
 DECKS := $(BENCHES:%=build/benches/%.sp)
 TITLE_mirror := mirror bench: prim_mirror copy error, OUT 1.2 V to VDD
 TITLE_pair := pair bench: prim_pair input offset, one sample
 
-.PHONY: all install layouts netlists decks benches signoff size size-check study-cm-sink centroid-check areas test clean
+.PHONY: all install layouts netlists decks benches signoff size size-check study-cm-sink study-switch-overlap centroid-check areas floorplan test clean
 
 all: install layouts netlists decks
 
@@ -26,7 +26,7 @@ build/gds/%.gds: onetile/*.py onetile/*/*.py design/sizes.json
 
 netlists: $(NETLISTS)
 
-build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh
+build/netlist/%.spice: xschem/%.sch xschem/*.sch xschem/*.sym xschem/netlist.sh
 	xschem/netlist.sh $* $@
 
 decks: $(DECKS)
@@ -45,6 +45,12 @@ signoff: layouts netlists decks
 	  signoff run signoff/$$config.toml || exit 1; \
 	done
 
+# Switch overlap study of one element of the DAC schematic
+study-switch-overlap: build/netlist/dac16.spice
+	mkdir -p build/studies/switch_overlap
+	printf 'set ngbehavior=hsa\nset num_threads=1\n' > build/studies/switch_overlap/.spiceinit
+	cd build/studies/switch_overlap && ngspice -b ../../../benches/studies/switch_overlap.sp
+
 # Check that every unit of each array has its centroid at the array centre
 centroid-check: $(ARRAYS:%=build/gds/%.gds)
 	@for cell in $(ARRAYS); do \
@@ -54,6 +60,10 @@ centroid-check: $(ARRAYS:%=build/gds/%.gds)
 # Tabulate the primitive areas into the committed page
 areas:
 	$(PYTHON) -m onetile.views.areas --out doc/primitive_areas.md
+
+# Draw the DAC floorplan picture into doc/
+floorplan: build/gds/dac16.gds
+	$(PYTHON) -m onetile.views.floorplan build/gds/dac16.gds dac16 --out doc/dac16_floorplan.png
 
 # Size the unit current source from the kit's models
 size:

@@ -242,3 +242,65 @@ reading alone, and nothing has been simulated for them.
        a whole ring.
      - Not built yet
      - ``unbuilt:check:ring_closed_tapped``
+
+Findings of the drawn DAC
+-------------------------
+
+Drawing the whole DAC and simulating its schematic at tt, ss and ff turned
+up the cases below. The figures come from scratch runs on the schematic
+netlist of ``xschem/dac16.sch`` on 2026-12-20, not from extraction and not
+kept in the repository, unless a row names its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 12 14
+
+   * - ID
+     - Case
+     - Finding and rule adopted
+     - Status
+     - Pending key
+   * - D1
+     - Both switches off together. The plan asks for drivers with a raised
+       crossing so that the two switches of an element never turn off
+       together.
+     - A switch conducts only while its gate is above x + VT, which lies at
+       2.15 V to 3.23 V over the corners and outputs because of body
+       effect. Two rail-to-rail inverters cannot hold one gate that high
+       through an edge: none of 108 driver sizings tried kept a switch on,
+       and the most skewed one drew 45 uA and spoilt the pulse charge by
+       9 % to 17 %. The drivers are kept small and balanced.
+       ``make study-switch-overlap`` prints -1.76 V at tt and 1.65 V. The
+       charge of the gap goes to the switch that turns on, so the pulse
+       charge error stays between -0.34 % and +0.38 % at every corner,
+       output and edge. A reduced-swing or latching driver would meet the
+       rule.
+     - Still open, listed
+     - ``miss:dac16:switch_overlap``
+   * - D2
+     - Switch in saturation. The on-switch has its gate at VDD and sits in
+       triode at 1.2 V and 1.65 V output.
+     - Only the sources and cascodes are held to saturation at 1.2 V
+       output. At ss (3.0 V, 125 C) their margins vds - vdsat are 0.095 V
+       and 0.102 V, about 0.2 V in all against the 0.15 V budget of the
+       stack, with VCAS at 2.016 V in a window of 1.90 V to 2.14 V.
+     - Compliance bench not built yet
+     - ``dac16:spec:fs_compliance``
+   * - D3
+     - Driver current. The estimate of the plan charges each switch gate at
+       50 MHz, but a gate charges once in each 40 ns of a D toggling every
+       cycle.
+     - The drivers draw 12.6 uA at ff (3.6 V, -40 C) with every element
+       toggling, and the VSS current reaches 186.5 uA against the 200 uA
+       limit.
+     - Supply bench not built yet
+     - ``dac16:spec:supply_current``
+   * - D4
+     - Latch-up spacing in the array. The array is 63 um wide, so its
+       centre lay more than 15 um from the guard ring (LU.2), which only
+       Magic's rules flagged.
+     - The rows of the array are grouped, with a contacted p-tap strip
+       between groups. ``tests/test_centroid.py`` holds every diffusion of
+       prim_array within 14.5 um of a tap.
+     - Fixed
+     - none

@@ -11,8 +11,10 @@ from onetile import tech
 from onetile.blocks.dac16_unit import PORTS as UNIT_PORTS
 from onetile.blocks.dac16_unit import dac16_unit
 from onetile.blocks import prims
+from onetile.blocks.dac16 import PORTS as DAC_PORTS
+from onetile.blocks.dac16 import dac16
 
-CELLS = {"dac16_unit": (dac16_unit, UNIT_PORTS)}
+CELLS = {"dac16_unit": (dac16_unit, UNIT_PORTS), "dac16": (dac16, DAC_PORTS)}
 CELLS.update((name, (generator, prims.PORTS[name])) for name, generator in prims.CELLS.items())
 
 

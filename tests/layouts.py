@@ -1,5 +1,8 @@
 # Shared layout helpers for the tests
 
+import shutil
+from pathlib import Path
+
 import klayout.db as kdb
 
 from onetile import tech
@@ -47,3 +50,12 @@ def mos_devices(layout, cell):
         devices.append({"source": nets[0], "gate": nets[1], "drain": nets[2], "w": device.parameter("W"),
                         "x": device.trans.disp.x, "y": device.trans.disp.y})
     return devices
+
+
+def copy_project(tmp_path):
+    """Copy of the package and the design files, for patching with a planted fault."""
+    root = Path(__file__).resolve().parents[1]
+    target = tmp_path / "copy"
+    for name in ("onetile", "design"):
+        shutil.copytree(root / name, target / name, ignore=shutil.ignore_patterns("__pycache__"))
+    return target

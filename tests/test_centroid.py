@@ -1,7 +1,6 @@
 # Common-centroid array and its centroid check
 
 import json
-import shutil
 import subprocess
 import sys
 from fractions import Fraction
@@ -17,7 +16,7 @@ from onetile.primitives import centroid_array
 from onetile.primitives.centroid import _groups, placement
 from onetile.tech import LayoutError
 
-from layouts import new_layout
+from layouts import copy_project, new_layout
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -166,13 +165,6 @@ def test_area_by_hand():
     print("bounding box", box, "area", drawn.area)
     assert (box.left, box.bottom, box.right, box.top) == (-960, -1185, 64110, 49905)
     assert drawn.area == pytest.approx(65.07 * 51.09, abs=1e-6)
-
-
-def copy_project(tmp_path):
-    copy = tmp_path / "copy"
-    for name in ("onetile", "design"):
-        shutil.copytree(ROOT / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
-    return copy
 
 
 def test_swapped_segment_caught(built, tmp_path):

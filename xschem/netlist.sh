@@ -71,14 +71,16 @@ if [ -n "$title" ]; then
   exit 0
 fi
 
-# Keep the subcircuit only
+# Keep the subcircuits only: the cell's and those of its own sub-schematics
 # Anything else that is not a comment (a top-level element, a model include)
 # is refused rather than dropped.
 awk -v cell="$cell" '
   BEGIN { inside = 0; found = 0; bad = 0 }
   tolower($1) == ".subckt" {
-    if (found || $2 != cell) { bad = 1 }
-    inside = 1; found = 1; print; next
+    if (inside || ($2 in seen)) { bad = 1 }
+    seen[$2] = 1
+    if ($2 == cell) { found = 1 }
+    inside = 1; print; next
   }
   tolower($1) == ".ends" { if (inside) { print } else { bad = 1 }; inside = 0; next }
   inside {
@@ -88,7 +90,7 @@ awk -v cell="$cell" '
   /^[[:space:]]*$/ || /^\*/ || tolower($1) == ".end" { next }
   { bad = 1 }
   END { exit (found && !inside && !bad) ? 0 : 1 }
-' "$raw" >"$work/$cell.sub" || fail "netlist is not exactly one .subckt $cell with its .ends"
+' "$raw" >"$work/$cell.sub" || fail "netlist is not one .subckt $cell, with those of its sub-schematics, each with its .ends"
 
 mkdir -p "$(dirname "$outfile")"
 mv "$work/$cell.sub" "$outfile"

@@ -55,6 +55,9 @@ def read_segments(gds, cell_name):
     if cell is None:
         raise CheckError(f"{gds} has no cell {cell_name}")
 
+    # Flatten the cell, so that the labels of its subcells name nets as well
+    layout.flatten(cell.cell_index(), -1, False)
+
     # Connect the layers and name the nets from the labels
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
     layers = {name: l2n.make_polygon_layer(tech.layer(layout, name), name)
@@ -98,11 +101,17 @@ def _name(net):
     return net.expanded_name()
 
 
-def centroids(segments, units, source):
-    """Each unit's segment count and centroid, and the centre of all unit segments, in nm."""
+def centroids(segments, units, source, gate=None):
+    """Each unit's segment count and centroid, and the centre of all unit segments, in nm.
+
+    With `gate`, only channels whose gate is on it or on `source` belong
+    to the array, so the other devices of a block are left out.
+    """
     found = {unit: [] for unit in units}
     dummies = []
     for segment in segments:
+        if gate is not None and segment.gate not in (gate, source):
+            continue
         drain = segment.drain(source)
         if drain is None:
             dummies.append(segment)
@@ -155,11 +164,12 @@ def check(gds, manifest_path, limit=LIMIT_NM):
         segments_each = int(array["segments"])
         source = array["source"]
         dummies_expected = int(array["dummies"])
+        gate = array.get("gate")
     except (KeyError, TypeError, ValueError) as error:
         raise CheckError(f"{manifest_path} lacks the array record ({error})") from None
 
     segments = read_segments(gds, cell)
-    result, centre, dummies = centroids(segments, units, source)
+    result, centre, dummies = centroids(segments, units, source, gate)
     lines, worst, failures = judge(result, centre, segments_each, limit)
     tied = [s for s in dummies if s.gate == source]
     if len(dummies) != dummies_expected or len(tied) != len(dummies):

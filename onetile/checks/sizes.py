@@ -5,7 +5,8 @@ from dataclasses import dataclass, field
 
 TOLERANCE = 0.01
 
-# Map gate nets to rows of sizes.json
+# Map gate nets to rows of sizes.json. A key may add the drain net and the
+# device kind ("N P nfet") where one gate drives devices of different rows.
 GATE_ROLES = {
     "dac16_unit": {
         "VBN": "source",
@@ -21,6 +22,28 @@ GATE_ROLES = {
         "IREF": ("source", 3),
         "VCAS": ("cascode", 2),
     },
+    # Drivers: INV1 from D to n, INV2 from n to p
+    "dac16_slice": {
+        "VCAS": "cascode",
+        "P": "switch",
+        "N OUTN": "switch",
+        "D N nfet": "inv1_n",
+        "D N pfet": "inv1_p",
+        "N P nfet": "inv2_n",
+        "N P pfet": "inv2_p",
+    },
+    # The 16 sources, the reference and the array's dummies, the reference
+    # cascode and the bias branch; the elements' slices are checked on their own
+    "dac16": {
+        "IREF": ("source", 17),
+        "IREF PBIAS": "bias_sink",
+        "VSS": ("source", 1, "finger"),
+        "VCAS IREF": "cascode",
+        "VCAS VCAS": "bias_upper_n",
+        "PBIAS PBIAS": "bias_diode_p",
+        "PBIAS VCAS": "bias_mirror_p",
+        "VLOW": "bias_lower_n",
+    },
     # The dummy segments are one device of many fingers, each a source finger
     "prim_array": {
         "G": ("source", 16),
@@ -33,6 +56,8 @@ SIZE_ROWS = {
     "prim_nmos": "dac16_unit",
     "prim_mirror": "dac16_unit",
     "prim_array": "dac16_unit",
+    "dac16": "dac16_unit",
+    "dac16_slice": "dac16_unit",
 }
 
 PARAMETER = re.compile(r"""(\w+)\s*=\s*('[^']*'|"[^"]*"|\{[^}]*\}|\S+)""")
@@ -153,45 +178,71 @@ def check_element(element, role, row, per_finger=False):
     return messages
 
 
+def _rules(gate_roles):
+    """Rules from GATE_ROLES keys "GATE", "GATE DRAIN" or "GATE DRAIN KIND", most specific first."""
+    rules = []
+    for key, role in gate_roles.items():
+        role = role if isinstance(role, tuple) else (role, 1)
+        parts = key.upper().split()
+        gate, drain, kind = (parts + [None, None])[:3]
+        rules.append({"key": key.upper(), "gate": gate, "drain": drain, "kind": kind and kind.lower(),
+                      "role": role[0], "count": role[1], "per_finger": role[2:] == ("finger",)})
+    rules.sort(key=lambda rule: -len(rule["key"].split()))
+    return rules
+
+
+def _matches(rule, element):
+    if element.nets[1].upper() != rule["gate"]:
+        return False
+    if rule["drain"] is not None and element.nets[0].upper() != rule["drain"]:
+        return False
+    return rule["kind"] is None or rule["kind"] in element.model.lower()
+
+
 def compare(netlist_text, sizes, cell, gate_roles=None):
     """Return mismatch messages between a cell's netlist and sizes.json.
 
-    A netlist without the cell's .subckt raises ValueError.
+    Instances of the netlist's other subcircuits are left to their own
+    comparison. A netlist without the cell's .subckt raises ValueError.
     """
     entry = SIZE_ROWS.get(cell, cell)
     if entry not in sizes:
         raise ValueError(f"sizes.json has no entry {entry}")
     rows = sizes[entry]
-    roles, counts, per_finger = {}, {}, set()
-    for net, role in (gate_roles or GATE_ROLES[cell]).items():
-        role = role if isinstance(role, tuple) else (role, 1)
-        roles[net.upper()], counts[net.upper()] = role[:2]
-        if role[2:] == ("finger",):
-            per_finger.add(net.upper())
+    rules = _rules(gate_roles or GATE_ROLES[cell])
     _, elements = parse_subckt(netlist_text, cell)
+    others = {line.split()[1].lower() for line in logical_lines(netlist_text)
+              if line.split()[0].lower() == ".subckt" and len(line.split()) > 1}
     messages = []
 
-    # Sort the elements by gate net
-    found = {net: [] for net in roles}
+    # Sort the elements by rule
+    found = {rule["key"]: [] for rule in rules}
     for element in elements:
+        if element.model.lower() in others:
+            continue
         if len(element.nets) != 4:
             messages.append(f"{element.name}: not a four-terminal device")
             continue
-        gate = element.nets[1].upper()
-        if gate not in roles:
+        rule = next((rule for rule in rules if _matches(rule, element)), None)
+        if rule is None:
             messages.append(f"{element.name}: gate {element.nets[1]} matches no row of sizes.json")
             continue
-        found[gate].append(element)
+        found[rule["key"]].append(element)
 
-    # Check the number of devices on each gate net
-    for net, role in roles.items():
-        names = ", ".join(element.name for element in found[net])
-        if not found[net]:
-            messages.append(f"no device with gate {net} ({role})")
-        elif counts[net] == 1 and len(found[net]) > 1:
-            messages.append(f"more than one device with gate {net} ({role}): {names}")
-        elif len(found[net]) != counts[net]:
-            messages.append(f"{len(found[net])} devices with gate {net} ({role}), expected {counts[net]}: {names}")
-        for element in found[net]:
-            messages.extend(check_element(element, role, rows[role], net in per_finger))
+    # Check the number of devices under each rule
+    for rule in rules:
+        key, role, count = rule["key"], rule["role"], rule["count"]
+        members = found[key]
+        names = ", ".join(element.name for element in members)
+        if not members:
+            messages.append(f"no device with gate {key} ({role})")
+        elif count == 1 and len(members) > 1:
+            messages.append(f"more than one device with gate {key} ({role}): {names}")
+        elif len(members) != count:
+            messages.append(f"{len(members)} devices with gate {key} ({role}), expected {count}: {names}")
+        if role not in rows:
+            messages.append(f"sizes.json has no row {role}")
+            continue
+        for element in members:
+            messages.extend(check_element(element, role, rows[role], rule["per_finger"]))
     return messages

@@ -300,6 +300,7 @@ def centroid_array(layout, device, w, l, units, segments=4, columns=4, reference
     rings = [dict(ring.rings[0], net=dummy, encloses=["source", "dummy"] + (["reference"] if reference else []))]
     array = {
         "segments": segments,
+        "gate": gate,
         "source": dummy,
         "dummies": dummies,
         "dummy_rings": dummy_rings,

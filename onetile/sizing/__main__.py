@@ -137,8 +137,7 @@ def size(config_path, out_path, run_folder, jobs):
                 "iref_v_at_bound_corner": round(iref, 4),
                 "corners": figures(chosen, best, at),
             },
-            "cascode": dict(config["cascode"]),
-            "switch": dict(config["switch"]),
+            **{name: dict(row) for name, row in config["fixed"].items()},
         },
         "without_headroom_bounds": {
             "w": free.candidate.w,

@@ -1,0 +1,168 @@
+# Whole dac16 layout
+
+import copy
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from onetile import tech
+from onetile.blocks import dac16 as block
+from onetile.blocks.dac16_unit import load_sizes
+from onetile.checks import centroid as check
+from onetile.checks import sizes as size_check
+from onetile.tech import LayoutError
+
+from layouts import copy_project, new_layout, region
+
+ROOT = Path(__file__).resolve().parents[1]
+FAULTS = ROOT / "tests" / "faults"
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("dac16")
+    print("building dac16")
+    subprocess.run([sys.executable, "-m", "onetile.build", "dac16", "--out", str(out)], cwd=ROOT, check=True)
+    return out / "dac16.gds", out / "dac16.json"
+
+
+def read(gds):
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    return layout, layout.cell("dac16")
+
+
+def test_ports_on_metal_in_top_cell(built):
+    layout, cell = read(built[0])
+    manifest = json.loads(built[1].read_text())
+    assert manifest["ports"] == block.PORTS
+    for pin in manifest["pins"]:
+        box = kdb.DBox(*pin["box"]).to_itype(layout.dbu)
+        metal = region(layout, cell, pin["layer"])
+        texts = [s.text for s in cell.shapes(tech.layer(layout, pin["layer"], tech.LABEL_PURPOSE)).each()
+                 if s.text.string == pin["name"]]
+        print(f"{pin['name']} on {pin['layer']}")
+        assert (kdb.Region(box) - metal).is_empty()
+        assert len(texts) == 1 and box.contains(texts[0].trans.disp)
+    assert sorted(p["name"] for p in manifest["pins"]) == sorted(block.PORTS)
+
+
+def test_data_inputs_along_top_edge(built):
+    layout, cell = read(built[0])
+    manifest = json.loads(built[1].read_text())
+    top = cell.dbbox().top
+    data = [p for p in manifest["pins"] if p["name"].startswith("D")]
+    assert len(data) == 16
+    assert all(p["box"][3] == pytest.approx(top, abs=0.001) for p in data)
+    xs = [p["box"][0] for p in sorted(data, key=lambda p: int(p["name"][1:]))]
+    assert xs == sorted(xs)
+
+
+def test_manifest_rings_and_units(built):
+    manifest = json.loads(built[1].read_text())
+    rings = manifest["rings"]
+    print("\n".join(f"{r['tap']}-tap ring on {r['net']} round {', '.join(r['encloses'])}" for r in rings))
+    assert all(r["net"] and r["encloses"] for r in rings)
+    nets = [r["net"] for r in rings]
+    assert nets.count("VDD") >= 1 and nets.count("VSS") >= 3
+    array = manifest["array"]
+    assert list(array["units"]) == block.UNITS
+    assert all(len(positions) == 4 for positions in array["units"].values())
+    assert array["grid"] == [19, 6] and array["dummies"] == 19 * 6 - 17 * 4
+    assert array["gate"] == "IREF" and array["source"] == "VSS"
+
+
+def test_unit_centroids_exact(built):
+    lines, failures = check.check(*built)
+    print("\n".join(lines))
+    assert failures == []
+    assert sum(1 for line in lines if line.endswith(" 0.0 nm off centre  ok")) == 17
+
+
+def test_core_area_under_limit(built):
+    manifest = json.loads(built[1].read_text())
+    print(f"core area {manifest['area_um2']} um2")
+    assert manifest["area_um2"] < 20000
+
+
+@pytest.mark.parametrize("row, key, value, message", [
+    ("cascode", "device", "nokit_nfet", "unknown device 'nokit_nfet'"),
+    ("source", "fingers", 3, "odd count needs the centre position"),
+    ("switch", "l", 0.3, "under the minimum 0.5 um"),
+])
+def test_bad_sizes_refused(row, key, value, message):
+    sizes = copy.deepcopy(load_sizes())
+    sizes[row][key] = value
+    if key == "fingers":
+        sizes[row]["w"] = 1.35 * value
+    with pytest.raises(LayoutError, match=message):
+        block.dac16(new_layout(), sizes)
+
+
+def test_schematic_sizes(netlist):
+    design = json.loads((ROOT / "design" / "sizes.json").read_text())
+    text = netlist("dac16")
+    for cell in ("dac16", "dac16_slice"):
+        mismatches = size_check.compare(text, design, cell)
+        print(cell, "\n".join(mismatches))
+        assert mismatches == []
+
+
+def build_patched(tmp_path, patch):
+    target = copy_project(tmp_path)
+    print("applying", patch)
+    subprocess.run(["patch", "-p1", "-i", str(FAULTS / patch)], cwd=target, check=True)
+    subprocess.run([sys.executable, "-m", "onetile.build", "dac16", "--out", "gds"], cwd=target, check=True)
+    return target / "gds" / "dac16.gds"
+
+
+def test_switch_drain_short_drawn(built, tmp_path):
+    patched = build_patched(tmp_path, "switch_drain_short.patch")
+    layout, cell = read(patched)
+    clean_layout, clean_cell = read(built[0])
+    added = region(layout, cell, "met2") - region(clean_layout, clean_cell, "met2")
+    outp = json.loads(built[1].read_text())
+    bus = next(kdb.DBox(*p["box"]) for p in outp["pins"] if p["name"] == "OUTP")
+    print("added met2:", added.bbox())
+
+    # The added strap reaches from below up into the OUTP bus
+    assert not added.is_empty()
+    assert added.bbox().top * layout.dbu > bus.bottom
+    vias = region(layout, cell, "via2") - region(clean_layout, clean_cell, "via2")
+    assert vias.count() == 1 and bus.contains(vias.bbox().center().to_dtype(layout.dbu))
+
+
+def test_diffusion_spacing_cut_drawn(built, tmp_path):
+    patched = build_patched(tmp_path, "diffusion_spacing_cut.patch")
+    spacings = []
+    for gds in (built[0], patched):
+        layout, cell = read(gds)
+        array = layout.cell("dac16_array")
+        diff = kdb.Region(array.begin_shapes_rec(tech.layer(layout, "diff")))
+        spacings.append(min(pair.distance() for pair in diff.space_check(tech.nm(1.0)).each()))
+    print("least diffusion spacing in the array, clean and patched:", spacings)
+    assert spacings[0] == tech.rule("hvdifftap.15a")
+    assert spacings[1] < tech.rule("hvdifftap.15a")
+
+
+def test_slice_rules_by_drain_and_kind(netlist):
+    design = json.loads((ROOT / "design" / "sizes.json").read_text())
+    text = netlist("dac16")
+
+    # INV2's nfet on a drain that no rule names
+    moved = text.replace("XM7 p n VSS VSS", "XM7 q n VSS VSS")
+    assert "XM7 q n VSS VSS" in moved
+    mismatches = size_check.compare(moved, design, "dac16_slice")
+    print("\n".join(mismatches))
+    assert "XM7: gate n matches no row of sizes.json" in mismatches
+    assert "no device with gate N P NFET (inv2_n)" in mismatches
+
+    # INV1's pfet at INV2's size
+    resized = text.replace("XM4 n D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=0.7",
+                           "XM4 n D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=0.9")
+    assert resized != text
+    assert size_check.compare(resized, design, "dac16_slice") == ["XM4 (inv1_p): W=0.9, sizes.json has 0.7"]

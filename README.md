@@ -84,28 +84,90 @@ line, and the fixed sizes of the cascode and switches from
 compares the result with the committed file, which CI does on every run.
 The tool takes about 90 s on two cores.
 
-## DAC ports
+## The whole DAC
 
-The whole DAC is not drawn yet. Its port table is given here because two
-of its entries bind the blocks on either side of it.
+dac16 contains 16 elements that each steer 10 uA to OUTP or OUTN, the
+cascoded reference replica fed by IREF, a cascode bias branch and 16 switch
+drivers. Every size comes from `design/sizes.json`, and the schematic is
+`xschem/dac16.sch`, with one `xschem/dac16_slice.sch` per element.
 
-| Port | Direction | Description |
-|---|---|---|
-| D[15:0] | in | thermometer code, 0 V / VDD, retimed outside the DAC, rise and fall time (10 % to 90 %) of 0.5 ns or less |
-| IREF | in | 10 uA reference current, sunk into the reference diode |
-| OUTP, OUTN | out | current outputs, 1.2 V to 2.1 V |
-| VDD | supply | 3.3 V nominal |
-| VSS | supply | ground, substrate |
+| Port | Direction | Layer | Description |
+|---|---|---|---|
+| D0 ... D15 | in | met3, top edge | thermometer code, 0 V / VDD, retimed outside the DAC, rise and fall time (10 % to 90 %) of 0.5 ns or less |
+| IREF | in | met2, left edge | 10 uA reference current, into the drain of the reference cascode |
+| OUTP, OUTN | out | met3 | current outputs, 1.2 V to 2.1 V, 1 um wide buses above the heads |
+| VDD | supply | met1 | 3.3 V nominal, the n-tap ring of the driver pfets |
+| VSS | supply | met1 | ground and substrate, the p-tap ring of the array |
 
 OUTP and OUTN together sink 16 x IREF (160 uA) at every code, so each sinks
 80 uA at mid code. The feedback capacitor of the integrator cannot carry
 that current, so the loop filter must source it at each virtual ground.
 
-The edge time of D matters because the drivers switch at a raised
-crossing. A driver threshold at 40 % of VDD lengthens each pulse by a tenth
-of the edge time on each edge, and 1 ns edges would spend the whole 1 %
-charge-asymmetry limit. The pulse and step benches will run at the slowest
-allowed edge as well as at a fast one.
+Each element is a current source in the array (4 x 1.35 um by 10 um), a
+cascode (2 x 1.5 um by 1 um) and a switch pair (1 um by 0.5 um). D drives
+INV1, whose output is the gate of the OUTN switch, and INV2 follows it and
+drives the OUTP switch, so D high steers the current to OUTP. The source
+gates sit on IREF, the drain of the reference cascode, so the reference
+source sees the same drain voltage as the elements. The bias branch takes
+IREF / 4 through one source finger, mirrors half of it with two pfets of
+1.4 um by 3 um fingers, and passes it through one cascode finger stacked on
+a short diode, whose gate is VCAS. It draws about 3.8 uA.
+
+| Device | Row of sizes.json | W (um) | L (um) | Fingers |
+|---|---|---|---|---|
+| INV1 pfet, nfet | inv1_p, inv1_n | 0.7, 0.42 | 0.5, 1.2 | 1 |
+| INV2 pfet, nfet | inv2_p, inv2_n | 0.9, 0.42 | 0.5, 0.5 | 1 |
+| bias sink (gate IREF) | bias_sink | 1.35 | 10 | 1 |
+| bias pfet diode, mirror | bias_diode_p, bias_mirror_p | 2.8, 1.4 | 3 | 2, 1 |
+| bias upper and lower nfet diodes | bias_upper_n, bias_lower_n | 1.5 | 1, 1.5 | 1 |
+
+Scratch runs on the schematic netlist of 2026-12-20, which are not kept in
+the repository, put VCAS at 2.13 V (tt), 2.02 V (ss) and 2.19 V (ff),
+within 5 mV from 3.0 V to 3.6 V. At ss the
+sources and cascodes keep 0.095 V and 0.102 V of vds - vdsat, inside a VCAS
+window of 1.90 V to 2.14 V. The plan asks that both switches of an element
+never turn off together, and these drivers do not meet that
+(`make study-switch-overlap`, listed in `signoff/pending`). The design
+review explains why (D1).
+
+### Layout
+
+`onetile/blocks/dac16.py` draws the block whole
+(`doc/dac16_floorplan.png`, drawn by `make floorplan` from the GDS, with
+diffusion in green, poly in red, met1 in blue, met2 in purple and met3 in
+orange). The 16 sources and the reference form one `centroid_array()` of 17
+units with four segments each on a 17 x 4 grid and one ring of dummy
+segments (19 x 6 positions, 46 dummies), with two tap strips, in a p-tap
+ring. The unit bars above the array run out to the right, up on met3
+risers, and back along met2 jogs to the cascode of each element. The route
+of each unit has its own length, because it depends on where its bar and
+its head sit. The heads form one row above the jogs in a p-tap ring, with
+the reference cascode on the left. OUTN and OUTP run as met3 buses above
+that ring. The driver nfets sit above the buses in a p-tap ring and the
+driver pfets above them in an n-tap ring, one column of two inverters over
+each head. The bias branch sits to the right of the heads, its nfets in a
+p-tap ring and its pfets in an n-tap ring. IREF reaches the bias on a met3
+line through the heads, and VCAS leaves the heads' cascode gate line on
+met3.
+
+The manifest (`build/gds/dac16.json`) lists the six rings with their nets
+and what they enclose, and the segment positions of every unit. The
+sign-off run of 2026-12-20 (`signoff run signoff/dac16.toml`) gave an area
+of 8239.8 um2 (the limit is 20,000 um2), 1011 fF of extracted wiring
+capacitance, clean DRC, LVS and PEX for dac16 and dac16_unit, and both
+layout faults caught.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| switch_drain_short | the OUTN switch drain of element 5 strapped to the OUTP bus as well | lvs |
+| diffusion_spacing_cut | the spacing of the array's islands 0.05 um under hvdifftap.15a | drc |
+
+`tests/test_dac16.py` applies each patch to a copy and shows that the
+patched GDS differs where the patch says.
+
+The edge time of D matters because a driver whose threshold sits away from
+mid supply turns slow edges into extra pulse length. The pulse and step
+benches will run at the slowest allowed edge as well as at a fast one.
 
 ## Setting up
 
@@ -119,6 +181,8 @@ Two commands do all of the set-up on a fresh machine:
 | `make size` | sizes the unit current source and writes `design/sizes.json` |
 | `make size-check` | sizes again into `build/size/` and compares with the committed file |
 | `make study-cm-sink` | runs the common-mode sink study of 16 elements into a bare integrator |
+| `make study-switch-overlap` | runs the switch overlap study of one element of the DAC schematic |
+| `make floorplan` | draws `doc/dac16_floorplan.png` from the DAC's GDS |
 | `make centroid-check` | checks from the GDS that every unit of each common-centroid array has its centroid at the array centre |
 | `make areas` | draws a few sizes of each primitive and writes `doc/primitive_areas.md` |
 | `.ci/run` | checks the tools, runs `make test`, `make`, `make centroid-check`, `make size-check` and `make signoff`, and prints `signoff/pending` |
@@ -141,10 +205,10 @@ named package is served, so nothing is replaced by another.
 | `onetile/tech.py` | layers, and every rule value named after its rule |
 | `onetile/primitives/` | `mos()`, `guard_ring()`, `pair()`, `cascode_mirror()` and `centroid_array()` |
 | `onetile/route.py` | straps, cuts, via stacks and pin labels |
-| `onetile/blocks/` | `dac16_unit` and the prims test cells |
+| `onetile/blocks/` | `dac16`, `dac16_unit` and the prims test cells |
 | `onetile/sizing/` | the Pelgrom sizing tool behind `make size` |
 | `onetile/checks/` | the schematic sizes check and the centroid check |
-| `onetile/views/` | the primitive area table behind `make areas` |
+| `onetile/views/` | the primitive area table behind `make areas` and the floorplan picture |
 | `onetile/build.py` | writes `build/gds/CELL.gds` and its manifest `CELL.json` |
 | `design/sizing.toml` | the sizing grid, bounds and fixed sizes |
 | `design/sizes.json` | device sizes for layouts and schematics, written by `make size` |
@@ -154,6 +218,7 @@ named package is served, so nothing is replaced by another.
 | `signoff/` | configurations, the locked limits, and `pending` |
 | `doc/design_review.rst` | findings against the design and what covers each |
 | `doc/primitive_areas.md` | the area of a few sizes of each primitive, written by `make areas` |
+| `doc/dac16_floorplan.png` | the DAC floorplan, drawn by `make floorplan` |
 | `tests/` | pytest, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
 
 ## Primitives
