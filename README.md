@@ -401,10 +401,10 @@ HOME, held to two cores with `taskset -c 0,1`.
 
 | Step | Time |
 |---|---|
-| tools and install | 2 s |
-| `make test` | 33 s |
-| `make` | 10 s |
-| `make centroid-check` | under 1 s |
-| `make size-check` | 63 s |
-| `make signoff` (dac16 and prims) | 24 s |
-| whole `.ci/run` | 132 s |
+| tools and install | 1 s |
+| `make test` | 34 s |
+| `make` | 8 s |
+| `make centroid-check` | 1 s |
+| `make size-check` | 77 s |
+| `make signoff` (dac16 and prims) | 68 s |
+| whole `.ci/run` | 189 s |
