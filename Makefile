@@ -7,12 +7,15 @@ CONFIGS := $(filter-out %.limits,$(basename $(notdir $(wildcard signoff/*.toml))
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 ARRAYS := prim_array dac16
-BENCHES := mirror pair
+BENCHES := mirror pair mismatch compliance supply
 DECKS := $(BENCHES:%=build/benches/%.sp)
 TITLE_mirror := mirror bench: prim_mirror copy error, OUT 1.2 V to VDD
 TITLE_pair := pair bench: prim_pair input offset, one sample
+TITLE_mismatch := mismatch bench: dac16 element 0 over the mean of 16, one sample
+TITLE_compliance := compliance bench: dac16 full scale over OUTP and OUTN from 1.2 V to 2.1 V
+TITLE_supply := supply bench: dac16 average VSS current, every element toggling at 50 MHz
 
-.PHONY: all install layouts netlists decks benches signoff size size-check study-cm-sink study-switch-overlap centroid-check areas floorplan test clean
+.PHONY: all install layouts netlists decks benches signoff size size-check study-cm-sink study-switch-overlap centroid-check areas floorplan mc pelgrom-check test clean
 
 all: install layouts netlists decks
 
@@ -56,6 +59,15 @@ centroid-check: $(ARRAYS:%=build/gds/%.gds)
 	@for cell in $(ARRAYS); do \
 	  $(PYTHON) -m onetile.checks.centroid build/gds/$$cell.gds build/gds/$$cell.json || exit 1; \
 	done
+
+# Longer Monte Carlo of the element row at every corner, outside CI
+mc: layouts netlists decks
+	$(if $(SAMPLES),,$(error give the sample count, as in make mc SAMPLES=200))
+	$(PYTHON) -m onetile.checks.pelgrom --mc $(SAMPLES) --out build/mc
+
+# Sampled element sigma of the last sign-off run against the Pelgrom prediction
+pelgrom-check:
+	$(PYTHON) -m onetile.checks.pelgrom build/signoff/dac16/spec/values.csv --run build/pelgrom
 
 # Tabulate the primitive areas into the committed page
 areas:

@@ -43,11 +43,16 @@ extraction, because the benches of the project are not built yet.
        again against the fs_gain row (full scale within 0.25 % of
        16 x IREF), where it moves full scale by +0.4 % to +0.6 %. Both
        entries rebuild the GDS and netlists from ``design/sizes.json``.
-     - ``dac16:faults:cascode_l_halved`` (listed miss),
-       ``unbuilt:fault:cascode_l_halved`` and
-       ``unbuilt:fault:cascode_l_halved_gain`` against
-       ``dac16:spec:fs_gain``. The test that the patched build carries
-       L = 0.5 um on every cascode is held open by the same two fault keys.
+     - The faults cascode_l_halved (against fs_compliance) and
+       cascode_l_halved_gain (against fs_gain) of ``signoff/dac16.toml``,
+       and ``tests/test_dac16.py``, which shows that the patched build
+       draws all 34 cascode fingers at 0.5 um. In the sign-off run of
+       2026-12-20 on the extracted block neither fault was caught:
+       fs_compliance read 0.059 % to 0.143 % and fs_gain 0.009 % to
+       0.025 % under the fault. The gain row holds as well because the
+       reference replica's cascode shortens with the elements'. Both stay
+       listed (``dac16:faults:cascode_l_halved`` and
+       ``miss:dac16:cascode_l_halved_gain``).
    * - R2
      - Least W L alone picks a current source that cannot conduct
      - high
@@ -64,7 +69,9 @@ extraction, because the benches of the project are not built yet.
        and vdsat 2.80 V at ss, and the bounded pick does not. ``make size``
        prints V(IREF) and vdsat at ss and writes them to
        ``design/sizes.json`` (1.549 V and 0.640 V for the current source of
-       W 5.4 um, L 10 um).
+       W 5.4 um, L 10 um). Every dac16 sign-off run now drives IREF from a
+       10 uA source into the extracted block at ss, and the fs_gain and
+       fs_compliance rows would show a source that cannot conduct.
    * - R3
      - The pulse figure reads the static error of the mirror
      - medium
@@ -79,7 +86,10 @@ extraction, because the benches of the project are not built yet.
        reference replica is cascoded like the elements.
      - Unit tests on synthetic pulses. A pulse 2 % low with ideal edges
        must read 0 %, 0.2 ns of extra fall delay must read +1.0 %, and a
-       truncated window must fail (``dac16:spec:charge_asymmetry``).
+       truncated window must fail (``dac16:spec:charge_asymmetry``). The
+       static copy error of the cascoded replica is measured by the fs_gain
+       row in every dac16 sign-off run, full scale at 1.65 V against
+       16 x IREF on the extracted block.
    * - R4
      - The pulse and step rows were measured at 1.65 V only
      - medium
@@ -118,11 +128,13 @@ extraction, because the benches of the project are not built yet.
      - The prediction uses the simulated gm/Id and the sqrt(15/16) factor.
        The band is 0.78 to 1.22, the two-sided 95 % interval of a 40-sample
        sigma, and the sizing target is 0.5 % / 1.18 = 0.42 %.
-     - Unit tests just inside and just outside each bound in both
-       directions, and one with the pair constant that must fail
-       (``unbuilt:check:mc_vs_pelgrom``). The sizing target of 0.42 % is
-       set in ``design/sizing.toml`` and the worst predicted sigma of the
-       pick (0.418 % at ff) is in ``design/sizes.json``.
+     - ``onetile/checks/pelgrom.py``, run by ``make pelgrom-check`` in CI
+       on the element_sigma samples of each sign-off run, and its unit
+       tests in ``tests/test_pelgrom.py``: just inside and just outside
+       each bound in both directions, and the pair constant, which must
+       fail. The sizing target of 0.42 % is set in ``design/sizing.toml``
+       and the worst predicted sigma of the pick (0.418 % at ff) is in
+       ``design/sizes.json``.
    * - R7
      - RC extraction on cells without MOS devices
      - medium

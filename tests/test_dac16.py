@@ -166,3 +166,23 @@ def test_slice_rules_by_drain_and_kind(netlist):
                            "XM4 n D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=0.9")
     assert resized != text
     assert size_check.compare(resized, design, "dac16_slice") == ["XM4 (inv1_p): W=0.9, sizes.json has 0.7"]
+
+
+def channel_sizes(gds):
+    """(W, L) in um of every channel of dac16, from poly over diffusion."""
+    layout, cell = read(gds)
+    channels = region(layout, cell, "poly") & region(layout, cell, "diff")
+    return [(round(p.bbox().height() * layout.dbu, 3), round(p.bbox().width() * layout.dbu, 3))
+            for p in channels.each()]
+
+
+def test_cascode_l_halved_drawn(built, tmp_path):
+    patched = build_patched(tmp_path, "cascode_l_halved.patch")
+
+    # 17 cascodes of two 1.5 um fingers, and the bias branch's upper diode of one
+    clean = channel_sizes(built[0])
+    halved = channel_sizes(patched)
+    print("1.5 um fingers, clean:", sorted(c for c in clean if c[0] == 1.5)[:3], "...")
+    assert clean.count((1.5, 1.0)) == 2 * 17 + 1 and clean.count((1.5, 0.5)) == 0
+    assert halved.count((1.5, 0.5)) == 2 * 17 and halved.count((1.5, 1.0)) == 1
+    assert len(halved) == len(clean)

@@ -92,9 +92,10 @@ def dac16(layout, sizes=None, name="dac16"):
         heads[unit], d = _place(top, drawn, x, heads_y)
         diffs += d
 
-    # Join the cascode gates on one met1 line
+    # Join the cascode gates on one met1 line, out past the last head for the bias via
     gate_bars = [head["VCAS"].box for head in heads.values()]
-    rect(top, layout, "met1", gate_bars[0].left, gate_bars[0].bottom, gate_bars[-1].right, gate_bars[0].top)
+    line_end = heads[UNITS[ELEMENTS - 1]]["S"].box.left + pitch - tech.nm(0.6)
+    vcas_line = rect(top, layout, "met1", gate_bars[0].left, gate_bars[0].bottom, line_end, gate_bars[0].top)
 
     # Land each unit's drain on its cascode's source bus, under the left source strip
     landings = {}
@@ -164,7 +165,7 @@ def dac16(layout, sizes=None, name="dac16"):
     # Cascode bias to the right of the heads, fed from IREF on met3 through the heads
     via2_at(top, layout, drain.center().x, drain.center().y)
     bias_x = max(ring.pins["tap"].box.right, _driver_box(driver_rings).right) + tech.nm(3.0)
-    bias_rings, iref_x = _bias(layout, top, sizes, name, bias_x, heads_y, drain.center().y, gate_bars[-1],
+    bias_rings, iref_x = _bias(layout, top, sizes, name, bias_x, heads_y, drain.center().y, vcas_line,
                                ring.rings[0], driver_rings)
     rect(top, layout, "met3", drain.center().x - VIA2_PAD // 2, drain.center().y - VIA2_PAD // 2,
          iref_x + VIA2_PAD // 2, drain.center().y + VIA2_PAD // 2)
@@ -242,10 +243,12 @@ def _drivers(layout, top, sizes, name, heads, above, pins):
     width2 = max(n2.diff[0][1].width(), p2.diff[0][1].width())
     gap = tech.nm(0.6)
 
-    # Jogs from the switch gates to the driver outputs, then the nfet row
-    jog_n = above + rule("m2.2") + tech.nm(0.3)
-    jog_p = jog_n + STRIP + rule("m2.2") + tech.nm(0.1)
-    n_base = jog_p + tech.nm(2.0) - min(n1.pins["S"].box.bottom, n2.pins["S"].box.bottom)
+    # Jogs from the switch gates to the driver outputs, then the nfet row. The
+    # OUTP switch's jog runs lower, so that neither riser crosses the other's jog
+    # however far the switch gates sit from the inverters' drains.
+    jog_p = above + rule("m2.2") + tech.nm(0.3)
+    jog_n = jog_p + STRIP + rule("m2.2") + tech.nm(0.1)
+    n_base = jog_n + tech.nm(2.0) - min(n1.pins["S"].box.bottom, n2.pins["S"].box.bottom)
     n_top = max(max(d.pins["G"].box.top for d in (n1, n2)), 0)
 
     # Gap between the rings, then the pfet row

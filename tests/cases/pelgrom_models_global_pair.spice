@@ -1,0 +1,4 @@
+* Pair constant given as the device constant
+.param
++ sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 3.356e-03 ;  Nmos VT
++ sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5 = 11.6e-03 ;  5V Nmos VT pair figure

@@ -169,6 +169,33 @@ The edge time of D matters because a driver whose threshold sits away from
 mid supply turns slow edges into extra pulse length. The pulse and step
 benches will run at the slowest allowed edge as well as at a fast one.
 
+### DC benches
+
+Three benches measure the DC rows of the specification on the extracted
+block at tt, ss and ff. Each is an xschem testbench netlisted to a deck
+under `benches/`. IREF is a 10 uA source from VDD, and the outputs are held
+by sources at 1.65 V unless a bench sweeps them.
+
+| Bench | Prints | What it does |
+|---|---|---|
+| mismatch | unit_ratio | one operating point per code 0 to 16, element 0's current over the mean of the 16, in one sample |
+| compliance | fs_change_pct, fs_gain_pct | code 16 with OUTP swept from 1.2 V to 2.1 V and code 0 with OUTN swept, the worse side's full-scale change, and full scale at 1.65 V against 16 x IREF |
+| supply | i_total_ua | average VSS current over 20 cycles at 50 MHz, every element toggling each cycle, D with 0.5 ns edges |
+
+The element_sigma row runs the mismatch bench with 40 fixed-seed samples at
+each corner. `make mc SAMPLES=N` runs it with more samples outside CI and
+prints sigma/mean per corner. `make pelgrom-check` reads the sampled sigma
+of every corner from the last sign-off run (`build/signoff/dac16/spec/values.csv`)
+and compares it with A_VT / sqrt(W L) x gm/Id x sqrt(15/16), where gm/Id
+comes from an operating point of one source finger at each corner. It fails
+when a sample lies outside 0.78 to 1.22 times the prediction, and it prints
+the ratio against the 2 / (VGS - VT) form as well.
+
+The cascode faults halve the cascode L in `design/sizes.json` and rebuild
+the layout, once against the compliance row and once against the gain row.
+`doc/dac16_results.md` gives each row's figure at every corner from the
+sign-off run of 2026-12-20, and what the two faults did.
+
 ## Setting up
 
 Two commands do all of the set-up on a fresh machine:
@@ -183,9 +210,11 @@ Two commands do all of the set-up on a fresh machine:
 | `make study-cm-sink` | runs the common-mode sink study of 16 elements into a bare integrator |
 | `make study-switch-overlap` | runs the switch overlap study of one element of the DAC schematic |
 | `make floorplan` | draws `doc/dac16_floorplan.png` from the DAC's GDS |
+| `make mc SAMPLES=N` | runs the element row with N samples at each corner, outside CI |
+| `make pelgrom-check` | compares the sampled element sigma of the last sign-off run with the Pelgrom prediction |
 | `make centroid-check` | checks from the GDS that every unit of each common-centroid array has its centroid at the array centre |
 | `make areas` | draws a few sizes of each primitive and writes `doc/primitive_areas.md` |
-| `.ci/run` | checks the tools, runs `make test`, `make`, `make centroid-check`, `make size-check` and `make signoff`, and prints `signoff/pending` |
+| `.ci/run` | checks the tools, runs `make test`, `make`, `make centroid-check`, `make size-check`, `make signoff` and `make pelgrom-check`, and prints `signoff/pending` |
 
 The project needs the sign-off command `signoff`, which is installed on the
 machine and not part of this repository. `make signoff` runs it. Only a run
@@ -207,7 +236,7 @@ named package is served, so nothing is replaced by another.
 | `onetile/route.py` | straps, cuts, via stacks and pin labels |
 | `onetile/blocks/` | `dac16`, `dac16_unit` and the prims test cells |
 | `onetile/sizing/` | the Pelgrom sizing tool behind `make size` |
-| `onetile/checks/` | the schematic sizes check and the centroid check |
+| `onetile/checks/` | the schematic sizes check, the centroid check and the Monte Carlo against Pelgrom check |
 | `onetile/views/` | the primitive area table behind `make areas` and the floorplan picture |
 | `onetile/build.py` | writes `build/gds/CELL.gds` and its manifest `CELL.json` |
 | `design/sizing.toml` | the sizing grid, bounds and fixed sizes |
@@ -219,6 +248,7 @@ named package is served, so nothing is replaced by another.
 | `doc/design_review.rst` | findings against the design and what covers each |
 | `doc/primitive_areas.md` | the area of a few sizes of each primitive, written by `make areas` |
 | `doc/dac16_floorplan.png` | the DAC floorplan, drawn by `make floorplan` |
+| `doc/dac16_results.md` | the figures of the DAC's rows from the last recorded sign-off run |
 | `tests/` | pytest, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
 
 ## Primitives
