@@ -426,15 +426,23 @@ from `mirror_op.py` on its extracted netlist.
 
 ## CI time
 
-Measured by one `.ci/run` of 2026-12-20 on a clean clone with an empty
-HOME, held to two cores with `taskset -c 0,1`.
+Measured by one `.ci/run` of 2026-12-21 on a clean clone with an empty
+HOME, held to two cores with `taskset -c 0,1`, while another ngspice job
+shared the same cores for part of the run.
 
 | Step | Time |
 |---|---|
-| tools and install | 1 s |
-| `make test` | 34 s |
-| `make` | 8 s |
+| tools and install | 2 s |
+| `make test` | 53 s |
+| `make` | 12 s |
 | `make centroid-check` | 1 s |
-| `make size-check` | 77 s |
-| `make signoff` (dac16 and prims) | 68 s |
-| whole `.ci/run` | 189 s |
+| `make size-check` | 97 s |
+| `make signoff` (dac16 and prims) | 2402 s |
+| `make pelgrom-check` | 20 s |
+| whole `.ci/run` | 2587 s |
+
+Most of the sign-off time goes to the dac16 rows on the extracted block:
+the element row runs 120 mismatch samples of 17 operating points, and the
+supply row a 480 ns transient at each corner. The run stays inside the
+60-minute limit of CI, and the pulse and step benches still to come will
+bring it nearer.
