@@ -7,13 +7,15 @@ CONFIGS := $(filter-out %.limits,$(basename $(notdir $(wildcard signoff/*.toml))
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 ARRAYS := prim_array dac16
-BENCHES := mirror pair mismatch compliance supply
+BENCHES := mirror pair mismatch compliance supply pulse step
 DECKS := $(BENCHES:%=build/benches/%.sp)
 TITLE_mirror := mirror bench: prim_mirror copy error, OUT 1.2 V to VDD
 TITLE_pair := pair bench: prim_pair input offset, one sample
 TITLE_mismatch := mismatch bench: dac16 element 0 over the mean of 16, one sample
 TITLE_compliance := compliance bench: dac16 full scale over OUTP and OUTN from 1.2 V to 2.1 V
 TITLE_supply := supply bench: dac16 average VSS current, every element toggling at 50 MHz
+TITLE_pulse := pulse bench: dac16 one-period unit pulse charge at vout, 0.5 ns and 0.1 ns edges
+TITLE_step := step bench: dac16 full-scale settling at vout, 0.5 ns and 0.1 ns edges
 
 .PHONY: all install layouts netlists decks benches signoff size size-check study-cm-sink study-switch-overlap centroid-check areas floorplan mc pelgrom-check test clean
 

@@ -84,12 +84,18 @@ extraction, because the benches of the project are not built yet.
        in the same run. The window opens 5 ns before D rises and closes
        10 ns after D falls, and the static baseline is subtracted. The
        reference replica is cascoded like the elements.
-     - Unit tests on synthetic pulses. A pulse 2 % low with ideal edges
-       must read 0 %, 0.2 ns of extra fall delay must read +1.0 %, and a
-       truncated window must fail (``dac16:spec:charge_asymmetry``). The
+     - The pulse bench takes I_dc from two operating points of the same
+       run and integrates from 5 ns before D0 rises to 10 ns after it
+       falls, above the static baseline. ``tests/test_pulse_charge.py``
+       holds the numpy check to this on synthetic pulses: 2 % low with
+       ideal edges reads 0 %, 0.2 ns of extra fall delay reads +1.0 %, and
+       a truncated window fails. ``tests/test_transient_benches.py`` runs
+       the deck itself on a behavioural dac16, where an element copying
+       2 % high with ideal edges reads 0 % and 0.2 ns of extra fall delay
+       reads 1.0 %. The charge_asymmetry row on the extracted block read
+       0.732 % at worst (ss, 2.1 V) in the sign-off run of 2026-12-21. The
        static copy error of the cascoded replica is measured by the fs_gain
-       row in every dac16 sign-off run, full scale at 1.65 V against
-       16 x IREF on the extracted block.
+       row, full scale at 1.65 V against 16 x IREF.
    * - R4
      - The pulse and step rows were measured at 1.65 V only
      - medium
@@ -99,9 +105,11 @@ extraction, because the benches of the project are not built yet.
        dip can carry about 3 fC (5 fF x 0.6 V) against the 2 fC limit.
      - The charge_asymmetry, pulse_check and settling rows run at vout of
        1.2 V, 1.65 V and 2.1 V at every corner.
-     - Those three rows in every sign-off run
-       (``dac16:spec:charge_asymmetry``, ``dac16:spec:pulse_check``,
-       ``dac16:spec:settling``).
+     - Those three rows in every sign-off run, at the nine corners and
+       outputs after extraction. In the run of 2026-12-21 the pulse error
+       rose with the output at every corner, to 0.668 % (tt), 0.732 % (ss)
+       and 0.441 % (ff) at 2.1 V, and settling took 3.554 ns at worst (ss,
+       2.1 V).
    * - R5
      - The numpy check tolerance was half the row limit
      - medium
@@ -111,9 +119,12 @@ extraction, because the benches of the project are not built yet.
      - Both methods integrate the same samples with the trapezoid rule, and
        the pulse_check row bounds their difference at 0.01 % of the unit
        charge.
-     - The pulse_check row (``dac16:spec:pulse_check``), and a unit test
-       that doubles the measured charge of a 0.4 % waveform and must fail
-       (``unbuilt:check:pulse_numpy``).
+     - The pulse_check row, whose post script
+       ``onetile/checks/pulse_charge.py`` read 2.4e-5 % at worst in the run
+       of 2026-12-21, and the unit test in ``tests/test_pulse_charge.py``
+       that doubles the measured charge of a 0.4 % waveform and must fail.
+       The fix assumed that ``.measure INTEG`` is a trapezoid sum, which
+       it is not in ngspice-45 (finding D5).
    * - R6
      - The MC against Pelgrom band missed its own expected ratio
      - medium
@@ -240,8 +251,12 @@ reading alone, and nothing has been simulated for them.
        (10 % to 90 %) of 0.5 ns. The pulse and step benches run at that
        edge time and at a fast edge, and the quantizer latches are held to
        it.
-     - Not built yet (drivers, pulse and step benches)
-     - ``dac16:spec:charge_asymmetry``
+     - Covered. The pulse and step benches drive D with 0.625 ns ramps
+       (0.5 ns from 10 % to 90 %) and with 0.125 ns ramps, and the rows
+       take the worse. The slow edge gave the worse pulse error at 6 of
+       the 9 corners and outputs, and the slower settling at all 9 (run of
+       2026-12-21).
+     - none
    * - S4
      - Ring check blind to a ring that was never drawn. The ring check takes
        the expected rings from the manifest of the generator, so a ring
@@ -283,9 +298,10 @@ kept in the repository, unless a row names its run.
        and the most skewed one drew 45 uA and spoilt the pulse charge by
        9 % to 17 %. The drivers are kept small and balanced.
        ``make study-switch-overlap`` prints -1.76 V at tt and 1.65 V. The
-       charge of the gap goes to the switch that turns on, so the pulse
-       charge error stays between -0.34 % and +0.38 % at every corner,
-       output and edge. A reduced-swing or latching driver would meet the
+       charge of the gap goes to the switch that turns on, so on the
+       extracted block the pulse charge error stays between -0.22 % and
+       +0.73 % at every corner, output and edge (sign-off run of
+       2026-12-21). A reduced-swing or latching driver would meet the
        rule.
      - Still open, listed
      - ``miss:dac16:switch_overlap``
@@ -296,8 +312,9 @@ kept in the repository, unless a row names its run.
        output. At ss (3.0 V, 125 C) their margins vds - vdsat are 0.095 V
        and 0.102 V, about 0.2 V in all against the 0.15 V budget of the
        stack, with VCAS at 2.016 V in a window of 1.90 V to 2.14 V.
-     - Compliance bench not built yet
-     - ``dac16:spec:fs_compliance``
+     - Met. The fs_compliance row read 0.144 % at worst (ss) on the
+       extracted block in the sign-off run of 2026-12-20.
+     - none
    * - D3
      - Driver current. The estimate of the plan charges each switch gate at
        50 MHz, but a gate charges once in each 40 ns of a D toggling every
@@ -305,8 +322,9 @@ kept in the repository, unless a row names its run.
      - The drivers draw 12.6 uA at ff (3.6 V, -40 C) with every element
        toggling, and the VSS current reaches 186.5 uA against the 200 uA
        limit.
-     - Supply bench not built yet
-     - ``dac16:spec:supply_current``
+     - Met, with little margin. The supply_current row read 198.4 uA at
+       ff on the extracted block in the sign-off run of 2026-12-20.
+     - none
    * - D4
      - Latch-up spacing in the array. The array is 63 um wide, so its
        centre lay more than 15 um from the guard ring (LU.2), which only
@@ -314,5 +332,19 @@ kept in the repository, unless a row names its run.
      - The rows of the array are grouped, with a contacted p-tap strip
        between groups. ``tests/test_centroid.py`` holds every diffusion of
        prim_array within 14.5 um of a tap.
+     - Fixed
+     - none
+   * - D5
+     - The numpy check against a Simpson sum. Design review R5 has both
+       methods integrate the same samples with the trapezoid rule, but
+       ``.measure INTEG`` in ngspice-45 switches to Simpson's 3/8 and 1/3
+       rules wherever consecutive steps are equal, which a fixed maximum
+       step makes nearly everywhere.
+     - On the schematic at ff and 2.1 V the two differed by 0.017 % of the
+       unit charge, over the 0.01 % of the pulse_check row, with no fault
+       in either. The deck now reads the charge off the running trapezoid
+       integral ``integ()`` with ``.measure FIND`` at the window edges, and
+       a scratch run at the same point read 5.6e-5 %. On the extracted
+       block both methods agree to 2.4e-5 % at worst.
      - Fixed
      - none

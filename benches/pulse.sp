@@ -1,0 +1,231 @@
+* pulse bench: dac16 one-period unit pulse charge at vout, 0.5 ns and 0.1 ns edges
+* Generated from xschem/pulse_tb.sch by make benches. Edit the testbench, not this file.
+**.subckt pulse_tb
+x1 D0 VDD VDD VDD VDD VDD VDD VDD VDD 0 0 0 0 0 0 0 IREF OUTP OUTN VDD 0 dac16
+VDD VDD 0 {vdd}
+IIN VDD IREF 10u
+VOUTP OUTP 0 {vout}
+VOUTN OUTN 0 {vout}
+VD0 D0 0 DC 0 PULSE(0 {vdd} 5n {ramp} {ramp} {20n - ramp} 1)
+**** begin user architecture code
+
+
+* The supply and the output voltage below are for runs by hand. signoff sets
+* vdd at each corner and vout at each point of a row.
+.param vdd=3.3 vout=1.65
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+
+* KLU is selected because Sparse, the default here, factors the extracted
+* netlist about ten times slower.
+.options klu
+
+* D0 ramp, 0.625 ns for 0.5 ns from 10 % to 90 %
+.param ramp=0.625n
+
+* The element's own settled current comes from two operating points in this
+* run, so that a static copy error is not read as pulse asymmetry. The window
+* opens 5 ns before D0 rises and closes 10 ns after it falls.
+.control
+set numdgt=12
+save i(voutp) i(voutn) v(d0)
+let high = @vdd[dc]
+setplot const
+let half = high / 2
+let period = 20n
+let settled = vector(4)
+let worst = vector(2)
+let measured = 0 * vector(2)
+
+* Settle element 0 off, then on
+op
+let settled[0] = -i(voutp)
+let settled[1] = -i(voutn)
+alter vd0 dc = $&high
+op
+let settled[2] = -i(voutp)
+let settled[3] = -i(voutn)
+alter vd0 dc = 0
+setplot const
+let unit_p = 1e15 * (settled[2] - settled[0]) * period
+let unit_n = 1e15 * (settled[1] - settled[3]) * period
+
+* Pulse element 0 once at each edge time
+foreach edge slow fast
+  strcmp slow $edge slow
+  if $slow eq 0
+    alterparam ramp = 0.625n
+  else
+    alterparam ramp = 0.125n
+  end
+  reset
+  tran 1p 36n 0 10p
+
+  * Integrate the excess charge of each output over the window
+  * INTEG switches to Simpson's rule on runs of equal steps, so the charge is
+  * read off the running trapezoid integral instead, as numpy integrates it.
+  let ip = -i(voutp)
+  let in = -i(voutn)
+  let charge_p = integ(1e15 * (ip - settled[0]))
+  let charge_n = integ(1e15 * (settled[1] - in))
+  meas tran t_rise WHEN v(d0)=$&half RISE=1
+  meas tran t_fall WHEN v(d0)=$&half FALL=1
+  let start = t_rise - 5n
+  let stop = t_fall + 10n
+  meas tran p_start FIND charge_p AT=$&start
+  meas tran p_stop FIND charge_p AT=$&stop
+  meas tran n_start FIND charge_n AT=$&start
+  meas tran n_stop FIND charge_n AT=$&stop
+  let q_p_fc = p_stop - p_start
+  let q_n_fc = n_stop - n_start
+  let error_p = 100 * (q_p_fc - unit_p) / unit_p
+  let error_n = 100 * (q_n_fc - unit_n) / unit_n
+  echo $edge edge: OUTP charge off by $&error_p %, OUTN by $&error_n %
+
+  * Leave the samples and the figures to the numpy check
+  let vdd = high
+  let ip_off = settled[0]
+  let in_off = settled[1]
+  let ip_on = settled[2]
+  let in_on = settled[3]
+  print vdd ip_off ip_on in_off in_on q_p_fc q_n_fc > pulse_{$edge}.txt
+  settype notype ip in
+  write pulse_{$edge}.raw time ip in v(d0)
+
+  * Keep the worse output
+  let worse = (abs(error_p) + abs(error_n) + abs(abs(error_p) - abs(error_n))) / 2
+  if $slow eq 0
+    let worst[0] = worse
+    let measured[0] = 1 + 0 * worse
+  else
+    let worst[1] = worse
+    let measured[1] = 1 + 0 * worse
+  end
+end
+
+* Print the figure only when both edges were measured
+if vecmin(measured) > 0
+  let q_error_pct = vecmax(worst)
+  echo q_error_pct = $&q_error_pct
+end
+.endc
+
+
+**** end user architecture code
+**.ends
+
+* expanding   symbol:  dac16.sym # of pins=21
+.subckt dac16 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 IREF OUTP OUTN VDD VSS
+*.ipin D0
+*.ipin D1
+*.ipin D2
+*.ipin D3
+*.ipin D4
+*.ipin D5
+*.ipin D6
+*.ipin D7
+*.ipin D8
+*.ipin D9
+*.ipin D10
+*.ipin D11
+*.ipin D12
+*.ipin D13
+*.ipin D14
+*.ipin D15
+*.ipin IREF
+*.opin OUTP
+*.opin OUTN
+*.iopin VDD
+*.iopin VSS
+XMS0 s0 IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=10 W=5.4 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMS1 s1 IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=10 W=5.4 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMS2 s2 IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=10 W=5.4 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMS3 s3 IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=10 W=5.4 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMS4 s4 IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=10 W=5.4 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMS5 s5 IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=10 W=5.4 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMS6 s6 IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=10 W=5.4 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMS7 s7 IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=10 W=5.4 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMS8 s8 IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=10 W=5.4 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMS9 s9 IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=10 W=5.4 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMS10 s10 IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=10 W=5.4 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMS11 s11 IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=10 W=5.4 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMS12 s12 IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=10 W=5.4 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMS13 s13 IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=10 W=5.4 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMS14 s14 IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=10 W=5.4 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMS15 s15 IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=10 W=5.4 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMSREF sref IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=10 W=5.4 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMDUMMY VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=10 W=62.1 nf=46 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMCREF IREF VCAS sref VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=3 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMB1 pbias IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=10 W=1.35 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMB2 pbias pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=3 W=2.8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMB3 VCAS pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=3 W=1.4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMB4 VCAS VCAS vlow VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=1.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMB5 vlow vlow VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1.5 W=1.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+x0 D0 s0 OUTP OUTN VCAS VDD VSS dac16_slice
+x1 D1 s1 OUTP OUTN VCAS VDD VSS dac16_slice
+x2 D2 s2 OUTP OUTN VCAS VDD VSS dac16_slice
+x3 D3 s3 OUTP OUTN VCAS VDD VSS dac16_slice
+x4 D4 s4 OUTP OUTN VCAS VDD VSS dac16_slice
+x5 D5 s5 OUTP OUTN VCAS VDD VSS dac16_slice
+x6 D6 s6 OUTP OUTN VCAS VDD VSS dac16_slice
+x7 D7 s7 OUTP OUTN VCAS VDD VSS dac16_slice
+x8 D8 s8 OUTP OUTN VCAS VDD VSS dac16_slice
+x9 D9 s9 OUTP OUTN VCAS VDD VSS dac16_slice
+x10 D10 s10 OUTP OUTN VCAS VDD VSS dac16_slice
+x11 D11 s11 OUTP OUTN VCAS VDD VSS dac16_slice
+x12 D12 s12 OUTP OUTN VCAS VDD VSS dac16_slice
+x13 D13 s13 OUTP OUTN VCAS VDD VSS dac16_slice
+x14 D14 s14 OUTP OUTN VCAS VDD VSS dac16_slice
+x15 D15 s15 OUTP OUTN VCAS VDD VSS dac16_slice
+.ends
+
+
+* expanding   symbol:  dac16_slice.sym # of pins=7
+.subckt dac16_slice D S OUTP OUTN VCAS VDD VSS
+*.ipin D
+*.iopin S
+*.opin OUTP
+*.opin OUTN
+*.ipin VCAS
+*.iopin VDD
+*.iopin VSS
+XM1 x VCAS S VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=3 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XM2 OUTP p x VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XM3 OUTN n x VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XM4 n D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=0.7 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XM5 n D VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1.2 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XM6 p n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=0.9 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XM7 p n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+
+.end

@@ -193,8 +193,46 @@ the ratio against the 2 / (VGS - VT) form as well.
 
 The cascode faults halve the cascode L in `design/sizes.json` and rebuild
 the layout, once against the compliance row and once against the gain row.
-`doc/dac16_results.md` gives each row's figure at every corner from the
-sign-off run of 2026-12-20, and what the two faults did.
+`doc/dac16_results.md` gives each row's figure at every corner and what the
+two faults did.
+
+### Transient benches
+
+Two more benches measure the dynamic rows on the extracted block at tt, ss
+and ff, each at outputs of 1.2 V, 1.65 V and 2.1 V (the deck parameter
+`vout`). Each one runs twice, with D driven by 0.625 ns ramps (0.5 ns from
+10 % to 90 %, the slowest edge that the port table allows) and by 0.125 ns
+ramps, and prints the worse figure. Every transient runs with a 10 ps
+maximum step and one ngspice thread.
+
+| Bench | Prints | What it does |
+|---|---|---|
+| pulse | q_error_pct, q_check_pct | element 0 on for one 20 ns period while D1 to D8 stay high and D9 to D15 low; abs(Q - I_dc T) / (I_dc T) in %, worse output and edge |
+| step | t_settle_ns | every element stepped up and 12 ns later down; time from D's 50 % crossing to the last time an output lies outside 1 % of its own step, worst output, direction and edge |
+
+The pulse charge Q of each output is integrated above its static baseline
+from 5 ns before D0's rising crossing to 10 ns after its falling one. I_dc is
+the element's own settled current, taken from two operating points in the
+same run (D0 low and D0 high), so that the static copy error of the mirror is
+not read as asymmetry. The step bench takes each output's final currents
+from operating points too. An output still outside its band when its 10 ns
+window closes is given the whole window, and a bench whose D never switches
+prints no figure at all.
+
+The pulse deck writes its waveforms to `pulse_slow.raw` and `pulse_fast.raw`
+with its figures beside them, and its post script
+(`python3 -m onetile.checks.pulse_charge`) integrates the same samples with
+numpy's trapezoid rule and prints q_check_pct, the largest difference from
+the deck's charge in % of the unit charge. Note that `.measure INTEG` in
+ngspice-45 switches to Simpson's rule on runs of equal steps, and on the
+schematic at ff it differed from the trapezoid by 0.017 % of the unit
+charge. The deck therefore reads the charge off the running trapezoid
+integral (`integ()`) with `.measure FIND`.
+
+`tests/test_transient_benches.py` runs both decks on a behavioural dac16
+with known edge delays and time constants, and `tests/test_pulse_charge.py`
+runs the post script on synthetic waveforms. `doc/dac16_results.md` gives
+every figure of the sign-off run of 2026-12-21.
 
 ## Setting up
 
