@@ -17,7 +17,7 @@ TITLE_supply := supply bench: dac16 average VSS current, every element toggling 
 TITLE_pulse := pulse bench: dac16 one-period unit pulse charge at vout, 0.5 ns and 0.1 ns edges
 TITLE_step := step bench: dac16 full-scale settling at vout, 0.5 ns and 0.1 ns edges
 
-.PHONY: all install layouts netlists decks benches signoff size size-check study-cm-sink study-switch-overlap centroid-check areas floorplan mc pelgrom-check test clean
+.PHONY: all install layouts netlists decks benches signoff size size-check study-cm-sink study-switch-overlap centroid-check ring-check areas floorplan mc pelgrom-check test clean
 
 all: install layouts netlists decks
 
@@ -61,6 +61,13 @@ centroid-check: $(ARRAYS:%=build/gds/%.gds)
 	@for cell in $(ARRAYS); do \
 	  $(PYTHON) -m onetile.checks.centroid build/gds/$$cell.gds build/gds/$$cell.json || exit 1; \
 	done
+
+# Check every guard ring against the hand-written list of required rings beside its generator
+ring-check: $(GDS)
+	@status=0; for cell in $(CELLS); do \
+	  case $$cell in prim_*) list=onetile/blocks/prims.rings.toml ;; *) list=onetile/blocks/$$cell.rings.toml ;; esac; \
+	  $(PYTHON) -m onetile.checks.rings build/gds/$$cell.gds build/gds/$$cell.json $$list || status=1; \
+	done; exit $$status
 
 # Longer Monte Carlo of the element row at every corner, outside CI
 mc: layouts netlists decks

@@ -264,11 +264,17 @@ reading alone, and nothing has been simulated for them.
        manifest entry, and the check has nothing to fail.
      - The ring check and its planted faults
      - Each block keeps a hand-written list of required rings, with the net
-       of each and the devices it must enclose. The check fails when a
+       of each and the gates it must enclose. The check fails when a
        listed ring is missing from the GDS, and a planted fault leaves out
        a whole ring.
-     - Not built yet
-     - ``unbuilt:check:ring_closed_tapped``
+     - Covered. The ring check ``onetile/checks/rings.py`` (``make
+       ring-check``, run in CI on every cell) reads the lists kept beside
+       the generators (``onetile/blocks/*.rings.toml``). The planted fault
+       ring_omitted never places the bias pfet ring of dac16 and drops it
+       from the manifest, and the check reports the ring as missing.
+       ``tests/test_ring_faults.py`` applies it, and ring_segment_removed,
+       to a copy.
+     - none
 
 Findings of the drawn DAC
 -------------------------

@@ -1,0 +1,4 @@
+# garbled ring list
+[[rings_case.ring]
+name = "device"
+tap = "p

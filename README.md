@@ -272,9 +272,9 @@ named package is served, so nothing is replaced by another.
 | `onetile/tech.py` | layers, and every rule value named after its rule |
 | `onetile/primitives/` | `mos()`, `guard_ring()`, `pair()`, `cascode_mirror()` and `centroid_array()` |
 | `onetile/route.py` | straps, cuts, via stacks and pin labels |
-| `onetile/blocks/` | `dac16`, `dac16_unit` and the prims test cells |
+| `onetile/blocks/` | `dac16`, `dac16_unit` and the prims test cells, each with its hand-written list of required rings (`*.rings.toml`) |
 | `onetile/sizing/` | the Pelgrom sizing tool behind `make size` |
-| `onetile/checks/` | the schematic sizes check, the centroid check and the Monte Carlo against Pelgrom check |
+| `onetile/checks/` | the schematic sizes check, the centroid check, the guard ring check, the Monte Carlo against Pelgrom check and the pulse charge check |
 | `onetile/views/` | the primitive area table behind `make areas` and the floorplan picture |
 | `onetile/build.py` | writes `build/gds/CELL.gds` and its manifest `CELL.json` |
 | `design/sizing.toml` | the sizing grid, bounds and fixed sizes |
@@ -461,6 +461,32 @@ from `mirror_op.py` on its extracted netlist.
 | tt | 0.053 | 0.231 (output cascode) |
 | ss | 0.106 | 0.122 (output source) |
 | ff | 0.048 | 0.272 (output cascode) |
+
+## Guard ring check
+
+`make ring-check` reads the GDS and manifest of every cell and the list of
+rings that the cell must have, and judges each ring. The lists are written by
+hand from the schematics and kept beside the generators
+(`onetile/blocks/dac16.rings.toml`, `dac16_unit.rings.toml` and
+`prims.rings.toml`), so a ring that a generator leaves out, manifest entry
+and all, is still asked for. Each listed ring gives its tap type, its net and
+the gates that it must hold, by kind, finger width, length and count.
+
+| Check | Fails when |
+|---|---|
+| presence | no drawn ring of the listed tap type holds exactly the listed gates, or one drawn ring answers for two listed ones |
+| closure | the tap (tap under psdm or nsdm) leaves part of the annulus between the ring's inner box and its outer edge uncovered, or li1 or met1 does |
+| contacts | a side lacks a licon or mcon row, a row has two cuts more than one pitch apart (0.34 um for licon, 0.36 um for mcon), or it stops more than a pitch plus its margin short of the side's ends |
+| enclosure | a listed gate's diffusion island crosses the ring's inner edge, or a ring named in `enclose` lies outside the hole; with `dnw = true` the deep n-well must cover it |
+| list | the manifest holds a ring that the list does not name |
+
+Gates are found as poly over diffusion, and their kind from the implant. The
+net of a ring is printed but left to LVS. The check prints one line a ring
+and a verdict, and exits non-zero on any failure or on an input that it
+cannot read. Two planted faults of dac16 must fail it in every sign-off run:
+`ring_segment_removed` cuts away the right side of the driver pfet ring, and
+`ring_omitted` never places the bias pfet ring and drops it from the
+manifest.
 
 ## CI time
 
