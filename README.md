@@ -491,22 +491,26 @@ manifest.
 ## CI time
 
 Measured by one `.ci/run` of 2026-12-21 on a clean clone with an empty
-HOME, held to two cores with `taskset -c 0,1`, while another ngspice job
-shared the same cores for part of the run.
+HOME, on a machine of eight cores with nothing else running.
 
 | Step | Time |
 |---|---|
-| tools and install | 2 s |
-| `make test` | 53 s |
-| `make` | 12 s |
+| tools and install | 3 s |
+| `make test` | 67 s |
+| `make` | 14 s |
 | `make centroid-check` | 1 s |
-| `make size-check` | 97 s |
-| `make signoff` (dac16 and prims) | 2402 s |
-| `make pelgrom-check` | 20 s |
-| whole `.ci/run` | 2587 s |
+| `make ring-check` | 5 s |
+| `make size-check` | 119 s |
+| `make signoff` (dac16 and prims) | 1732 s |
+| `make pelgrom-check` | 23 s |
+| whole `.ci/run` | 1964 s |
 
-Most of the sign-off time goes to the dac16 rows on the extracted block:
-the element row runs 120 mismatch samples of 17 operating points, and the
-supply row a 480 ns transient at each corner. The run stays inside the
-60-minute limit of CI, and the pulse and step benches still to come will
-bring it nearer.
+Most of the sign-off time goes to the dac16 rows on the extracted block. In
+that run the spec group of dac16 took 1474 s and its faults 237 s. Each
+pulse run (one corner and output, both edges) takes about 250 s of one core
+and each step run about 180 s, so the 18 transient runs add about 3900 s of
+CPU time. The element row runs 120 mismatch samples of 17 operating points,
+and the supply row a 480 ns transient at each corner. A whole dac16 sign-off
+run on the same machine (`time signoff run signoff/dac16.toml`, 2026-12-21)
+took 21 minutes and 125 minutes of CPU time. Held to two cores, dac16 alone
+would need at least 62 minutes, over the 60-minute limit of CI.
