@@ -269,16 +269,18 @@ def test_signoff_dir_default(tmp_path, capsys, monkeypatch):
 
 # Failures
 
-def test_truncated_window(tmp_path, capsys):
+@pytest.mark.parametrize("after", [9 * NS, 9.99 * NS])
+def test_truncated_window(tmp_path, capsys, after):
     fall = START + PERIOD + EDGE_TIMES["slow"] / 2
-    folder = good_folder(tmp_path / "run", slow={"record": fall + 9 * NS})
-    print("raw ends 9 ns after the fall")
+    folder = good_folder(tmp_path / "run", slow={"record": fall + after})
+    print(f"raw ends {after / NS:g} ns after the fall")
     assert_fails(capsys, folder, "pulse_slow.raw", "truncated window")
 
 
-def test_bad_d0_width(tmp_path, capsys):
-    folder = good_folder(tmp_path / "run", fast={"width": 20.5 * NS})
-    print("D0 high for 20.5 ns")
+@pytest.mark.parametrize("width", [20.5 * NS, 20.005 * NS, 19.995 * NS])
+def test_bad_d0_width(tmp_path, capsys, width):
+    folder = good_folder(tmp_path / "run", fast={"width": width})
+    print(f"D0 high for {width / NS:g} ns")
     assert_fails(capsys, folder, "pulse_fast.raw", "bad D0 pulse")
 
 
@@ -291,8 +293,8 @@ def test_missing_raw(tmp_path, capsys):
 
 def test_committed_garbled_raw(tmp_path, capsys):
     folder = good_folder(tmp_path / "run")
-    shutil.copy(CASES / "pulse_garbled.raw", folder / "pulse_slow.raw")
-    print("pulse_garbled.raw as pulse_slow.raw")
+    shutil.copy(CASES / "pulse_garbled_raw.txt", folder / "pulse_slow.raw")
+    print("pulse_garbled_raw.txt as pulse_slow.raw")
     assert_fails(capsys, folder, "pulse_slow.raw", "bytes of binary data")
 
 

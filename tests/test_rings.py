@@ -2,6 +2,7 @@
 
 import json
 import re
+import shutil
 from pathlib import Path
 
 import klayout.db as kdb
@@ -156,6 +157,15 @@ def drop_inside(layout, top, name, box):
     shapes.insert(kept)
 
 
+def take_middle_cut(layout, top, name, record):
+    """Delete the middle cut of the bottom side and return it."""
+    run_box = side(record, "bottom")
+    cuts = kdb.Region(top.shapes(tech.layer(layout, name))).inside(kdb.Region(run_box))
+    middle = sorted(cuts.each(), key=lambda polygon: polygon.bbox().left)[cuts.count() // 2]
+    drop_inside(layout, top, name, middle.bbox())
+    return middle
+
+
 def numbers(text):
     return {int(value) for value in re.findall(r"(?<![\d.])\d+(?![\d.])", text)}
 
@@ -228,13 +238,23 @@ def test_contact_row_missing_fails(tmp_path, layer):
 @pytest.mark.parametrize("layer", ["licon", "mcon"])
 def test_one_cut_missing_fails(tmp_path, layer):
     layout, top, records = draw([SMALL])
-    run_box = side(records[0], "bottom")
-    cuts = kdb.Region(top.shapes(tech.layer(layout, layer))).inside(kdb.Region(run_box))
-    middle = sorted(cuts.each(), key=lambda polygon: polygon.bbox().left)[cuts.count() // 2]
-    print(f"{layer} at {middle.bbox()} removed, {cuts.count()} on the side")
-    drop_inside(layout, top, layer, middle.bbox())
+    middle = take_middle_cut(layout, top, layer, records[0])
+    print(f"{layer} at {middle.bbox()} removed")
     report = run(write(tmp_path, layout, records, [entry("device", SMALL)]))
     assert not report.passed
+
+
+@pytest.mark.parametrize("layer", ["licon", "mcon"])
+def test_cut_just_past_pitch_fails(tmp_path, layer):
+    layout, top, records = draw([SMALL])
+    middle = take_middle_cut(layout, top, layer, records[0])
+
+    # Move one cut a grid step along, so the gap before it is one step over the pitch
+    top.shapes(tech.layer(layout, layer)).insert(middle.moved(5, 0))
+    print(f"{layer} at {middle.bbox()} moved 0.005 um along the bottom side")
+    report = run(write(tmp_path, layout, records, [entry("device", SMALL)]))
+    assert not report.passed
+    assert any("gap of" in line for line in report.lines)
 
 
 @pytest.mark.parametrize("layer", ["licon", "mcon"])
@@ -351,9 +371,10 @@ def spoil(kind, paths, tmp_path):
     if kind == "no gds":
         return str(broken / "absent.gds"), manifest, listing
     if kind == "garbled gds":
-        # Check that the case file is there, because .gitignore hides every *.gds
-        assert (CASES / "rings_garbled.gds").is_file()
-        return str(CASES / "rings_garbled.gds"), manifest, listing
+        # Copy the text case under a .gds name, so that only its content is wrong
+        path = broken / "garbled.gds"
+        shutil.copy(CASES / "rings_garbled_gds.txt", path)
+        return str(path), manifest, listing
     if kind == "no manifest":
         return gds, str(broken / "absent.json"), listing
     if kind == "garbled manifest":

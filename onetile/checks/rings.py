@@ -13,13 +13,12 @@ import klayout.db as kdb
 from onetile import tech
 from onetile.tech import rule
 
-TAPS = {"p": "psdm", "n": "nsdm"}
-KINDS = {"n": "nsdm", "p": "psdm"}
+# Implant of a p or n tap, and of a p or n device
+IMPLANTS = {"p": "psdm", "n": "nsdm"}
 LAYERS = ("tap", "diff", "poly", "licon", "li1", "mcon", "met1", "psdm", "nsdm", "dnwell")
 
 # Cut rows along each side: size, space and the margin kept from the side's ends
 CUTS = {"licon": ("licon.1", "licon.2", "licon.7"), "mcon": ("ct.1", "ct.2", "m1.5")}
-SIDES = ("bottom", "top", "left", "right")
 
 
 class RingError(Exception):
@@ -105,7 +104,7 @@ def load_manifest(path):
             width = tech.nm(float(record["width"]))
         except (KeyError, TypeError, ValueError):
             raise RingError(f"{path}: ring {index} lacks a tap, inner box or width") from None
-        if tap not in TAPS or len(inner) != 4 or width <= 0 or inner[0] >= inner[2] or inner[1] >= inner[3]:
+        if tap not in IMPLANTS or len(inner) != 4 or width <= 0 or inner[0] >= inner[2] or inner[1] >= inner[3]:
             raise RingError(f"{path}: ring {index} has a bad tap, box or width")
         rings.append(Ring(index, tap, str(record.get("net", "")), kdb.Box(*inner), width))
     return manifest.get("cell"), rings
@@ -126,7 +125,7 @@ def load_required(path, cell):
             name, tap, devices = entry["name"], entry["tap"], entry["devices"]
             gates = Counter()
             for device in devices:
-                if device["kind"] not in KINDS:
+                if device["kind"] not in IMPLANTS:
                     raise RingError(f"{path}: ring {name} lists a device of unknown kind {device['kind']!r}")
                 size = Size(device["kind"], round(float(device["w"]), 3), round(float(device["l"]), 3))
                 count = device["gates"]
@@ -135,7 +134,7 @@ def load_required(path, cell):
                 gates[size] += count
         except (KeyError, TypeError, ValueError) as error:
             raise RingError(f"{path}: an entry of {cell} lacks or garbles {error}") from None
-        if tap not in TAPS:
+        if tap not in IMPLANTS:
             raise RingError(f"{path}: ring {name} has unknown tap {tap!r}")
         required.append(Required(name, tap, str(entry.get("net", "")), gates, list(entry.get("enclose", [])),
                                  bool(entry.get("dnw", False))))
@@ -171,7 +170,7 @@ class Geometry:
             index = layout.find_layer(number, datatype)
             region = kdb.Region() if index is None else kdb.Region(top.begin_shapes_rec(index))
             self.regions[name] = region.merged()
-        self.taps = {tap: self.regions["tap"] & self.regions[implant] for tap, implant in TAPS.items()}
+        self.taps = {tap: self.regions["tap"] & self.regions[implant] for tap, implant in IMPLANTS.items()}
         self.gates = self._gates()
 
     def _gates(self):
@@ -180,7 +179,7 @@ class Geometry:
         diff = self.regions["diff"]
         for polygon in (self.regions["poly"] & diff).each():
             box = polygon.bbox()
-            kind = next((kind for kind, implant in KINDS.items()
+            kind = next((kind for kind, implant in IMPLANTS.items()
                          if not (kdb.Region(box) & self.regions[implant]).is_empty()), "?")
 
             # Take the channel length along the direction in which the diffusion goes on
@@ -230,7 +229,7 @@ def _row(geometry, layer_name, side, box, axis):
     size, space, margin = (rule(name) for name in CUTS[layer_name])
     pitch = size + space
     touching = [cut.bbox() for cut in geometry.regions[layer_name].interacting(kdb.Region(box)).each()]
-    cuts = [cut for cut in touching if box.contains(cut.p1) and box.contains(cut.p2)]
+    cuts = [cut for cut in touching if cut.inside(box)]
     if len(cuts) < len(touching):
         return f"{side} side has {layer_name} that crosses the edge of the ring"
     if not cuts:
@@ -273,9 +272,8 @@ def _describe(counts):
     return ", ".join(f"{count} {size}" for size, count in sorted(counts.items(), key=str)) or "no gates"
 
 
-def _match(geometry, required, rings):
+def _match(held, required, rings):
     """One drawn ring for each required ring, by tap type and the gates in its hole."""
-    held = {ring.index: geometry.held(ring.inner) for ring in rings}
     matches, problems = {}, {}
     for entry in required:
         candidates = [ring for ring in rings if ring.tap == entry.tap and held[ring.index][0] == entry.gates]
@@ -308,8 +306,7 @@ def _match(geometry, required, rings):
 
 def _holds_rings(ring, rings):
     """Whether another drawn ring lies inside the hole of `ring`."""
-    return any(other.index != ring.index and ring.inner.contains(other.outer.p1) and ring.inner.contains(other.outer.p2)
-               for other in rings)
+    return any(other.index != ring.index and other.outer.inside(ring.inner) for other in rings)
 
 
 def check(gds_path, manifest_path, list_path, cell=None):
@@ -323,7 +320,8 @@ def check(gds_path, manifest_path, list_path, cell=None):
     report = Report(cell)
 
     # Match the list to the drawing
-    matches, problems = _match(geometry, required, rings)
+    held = {ring.index: geometry.held(ring.inner) for ring in rings}
+    matches, problems = _match(held, required, rings)
     taken = Counter(ring.index for ring in matches.values())
     for name, ring in list(matches.items()):
         if taken[ring.index] > 1:
@@ -341,11 +339,11 @@ def check(gds_path, manifest_path, list_path, cell=None):
                 if inner is None:
                     found.append(f"cannot judge the enclosure of {name}, which is not matched")
                     continue
-                if not (ring.inner.contains(inner.outer.p1) and ring.inner.contains(inner.outer.p2)):
+                if not inner.outer.inside(ring.inner):
                     found.append(f"does not enclose ring {name}")
                 if entry.dnw and not (kdb.Region(inner.outer) - geometry.regions["dnwell"]).is_empty():
                     found.append(f"deep n-well does not cover ring {name}")
-        where = f" ({ring}, {_describe(geometry.held(ring.inner)[0])})" if ring else ""
+        where = f" ({ring}, {_describe(held[ring.index][0])})" if ring else ""
         report.add(f"{entry.name}{where}", found)
 
     # Refuse drawn rings that the list does not name
