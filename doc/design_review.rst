@@ -50,9 +50,10 @@ extraction, because the benches of the project are not built yet.
        2026-12-20 on the extracted block neither fault was caught:
        fs_compliance read 0.059 % to 0.143 % and fs_gain 0.009 % to
        0.025 % under the fault. The gain row holds as well because the
-       reference replica's cascode shortens with the elements'. Both stay
-       listed (``dac16:faults:cascode_l_halved`` and
-       ``miss:dac16:cascode_l_halved_gain``).
+       reference replica's cascode shortens with the elements'. Both run
+       in every sign-off run and stay open under their rows of the pending
+       list (``dac16:faults:cascode_l_halved`` and
+       ``dac16:faults:cascode_l_halved_gain``).
    * - R2
      - Least W L alone picks a current source that cannot conduct
      - high
@@ -157,11 +158,12 @@ extraction, because the benches of the project are not built yet.
        test instance and the clamp cells, with the reason written beside
        each in the configuration.
      - On the DAC side the unit element ``dac16_unit`` is extracted with
-       "rc" in every dac16 sign-off run. In the prims configuration the
-       MOS cells are extracted with "rc" and the two ring cells
-       (``prim_ring``, ``prim_ring_dnw``) with "c", and pex passes on all
-       five in every prims sign-off run. The clamp cells come with the pad
-       channel (``unbuilt:ainpad:pad_channel``).
+       "rc" in every dac16 sign-off run. The two ring test cells
+       (``prim_ring``, ``prim_ring_dnw``) now each hold one nfet whose
+       body is the ring, as a ring is used in a block, so every cell of
+       the prims configuration is extracted with "rc". pex passed on all
+       seven in the prims sign-off run of 2026-12-21. The clamp cells come
+       with the pad channel (``unbuilt:ainpad:pad_channel``).
    * - R8
      - CI time had no budget and signed off twice
      - medium

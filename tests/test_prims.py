@@ -60,31 +60,71 @@ def test_pmos_in_nwell():
         assert (kdb.Region(top.begin_shapes_rec(tech.layer(layout, name))) - nwell).is_empty()
 
 
-def test_ring_alone_is_closed():
+def _ring_holes(layout, top):
+    """The hole of each closed tap annulus, innermost first."""
+    taps = kdb.Region(top.begin_shapes_rec(tech.layer(layout, "tap"))).merged()
+    rings = [polygon for polygon in taps.each() if polygon.holes() == 1]
+    holes = [kdb.Region(kdb.Polygon(list(ring.each_point_hole(0)))) for ring in rings]
+    return sorted(holes, key=lambda hole: hole.area())
+
+
+@pytest.mark.parametrize("name, rings", [("prim_ring", 1), ("prim_ring_dnw", 2)])
+def test_ring_cell_nfet_inside_its_ring(name, rings):
+    layout, drawn = build(name)
+    top = drawn.cell
+    holes = _ring_holes(layout, top)
+    assert len(holes) == rings
+    diff = kdb.Region(top.begin_shapes_rec(tech.layer(layout, "diff")))
+    poly = kdb.Region(top.begin_shapes_rec(tech.layer(layout, "poly")))
+    gates = (diff & poly).merged()
+    print(f"{name}: {gates.count()} gate, {len(holes)} rings")
+    assert gates.count() == 1
+    for hole in holes:
+        assert (diff - hole).is_empty()
+    assert [device["role"] for device in drawn.devices] == ["switch"]
+    assert all(ring["encloses"] == ["switch"] for ring in drawn.rings)
+
+
+def test_ring_is_closed_and_contacted():
     layout, drawn = build("prim_ring")
     top = drawn.cell
     taps = kdb.Region(top.begin_shapes_rec(tech.layer(layout, "tap"))).merged()
     assert taps.count() == 1 and next(taps.each()).holes() == 1
     met1 = kdb.Region(top.begin_shapes_rec(tech.layer(layout, "met1"))).merged()
-    assert met1.count() == 1
     assert (taps - met1).is_empty()
-    contacts = kdb.Region(top.begin_shapes_rec(tech.layer(layout, "licon")))
+    contacts = kdb.Region(top.begin_shapes_rec(tech.layer(layout, "licon"))) & taps
     print(f"{contacts.count()} tap contacts")
-    assert contacts.count() >= 4 and (contacts - taps).is_empty()
+    assert contacts.count() >= 4
+    assert drawn.rings[0]["net"] == "VSS"
 
 
-def test_ring_dnw_has_both_rings():
+def test_ring_dnw_body_is_isolated():
     layout, drawn = build("prim_ring_dnw")
     top = drawn.cell
-    assert [ring["net"] for ring in drawn.rings] == ["VSS", "VNW"]
+    assert [ring["net"] for ring in drawn.rings] == ["B", "VNW"]
     taps = kdb.Region(top.begin_shapes_rec(tech.layer(layout, "tap"))).merged()
     dnwell = kdb.Region(top.begin_shapes_rec(tech.layer(layout, "dnwell")))
-    assert taps.count() == 2 and dnwell.count() == 1
-    inner = taps.interacting(kdb.Region(drawn.pins["VSS"].box))
-    assert (inner - dnwell).is_empty()
+    assert taps.count() == 3 and dnwell.count() == 1
+    body = taps.interacting(kdb.Region(drawn.pins["B"].box))
+    substrate = taps.interacting(kdb.Region(drawn.pins["VSS"].box))
+    assert body.count() == 1 and substrate.count() == 1
+    assert (body - dnwell).is_empty()
+    assert (substrate & dnwell).is_empty()
 
 
-@pytest.mark.parametrize("cell, count", [("prim_nmos", 1), ("prim_mirror", 5), ("prim_array", 17)])
+def test_ring_dnw_body_is_its_own_net_in_the_schematic(netlist):
+    text = netlist("prim_ring_dnw")
+    ports, elements = sizes.parse_subckt(text, "prim_ring_dnw")
+    assert ports == prims.PORTS["prim_ring_dnw"]
+    assert len(elements) == 1
+    drain, gate, source, body = elements[0].nets[:4]
+    print(f"nfet body on {body}")
+    assert (drain, gate, source, body) == ("D", "G", "S", "B")
+    assert body != "VSS"
+
+
+@pytest.mark.parametrize("cell, count", [("prim_nmos", 1), ("prim_ring", 1), ("prim_ring_dnw", 1), ("prim_mirror", 5),
+                                         ("prim_array", 17)])
 def test_prim_schematic_sizes(cell, count, netlist):
     design = json.loads((ROOT / "design" / "sizes.json").read_text())
     text = netlist(cell)

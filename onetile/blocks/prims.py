@@ -2,22 +2,20 @@
 
 import klayout.db as kdb
 
+from onetile import tech
 from onetile.blocks.dac16_unit import _per_finger, load_sizes
-from onetile.primitives import Drawn, cascode_mirror, centroid_array, guard_ring, mos, opening, pair
+from onetile.primitives import Drawn, cascode_mirror, centroid_array, guard_ring, mos, opening, pair, tap_strip
 from onetile.route import Pin, area_um2, label
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 
-# Box inside the bare rings, in um
-RING_BOX = kdb.DBox(0, 0, 5.0, 5.0)
-
 PORTS = {
     "prim_nmos": ["D", "G", "S", "B"],
     "prim_pmos": ["D", "G", "S", "B"],
     "prim_mirror": ["IREF", "OUT", "VCAS", "VSS"],
-    "prim_ring": ["VSS"],
-    "prim_ring_dnw": ["VSS", "VNW"],
+    "prim_ring": ["D", "G", "S", "VSS"],
+    "prim_ring_dnw": ["D", "G", "S", "B", "VNW", "VSS"],
     "prim_pair": ["DA", "DB", "GA", "GB", "S", "B"],
     "prim_array": [f"U{i}" for i in range(16)] + ["G", "VSS"],
 }
@@ -64,26 +62,44 @@ def prim_mirror(layout, name="prim_mirror"):
                           _per_finger(cascode), cascode["l"], cascode["fingers"], ratio=1, dummies=2, name=name)
 
 
-def _ring_alone(layout, name, dnw):
+def _switch_in_ring(layout, name, dnw):
+    switch = load_sizes()["switch"]
     top = layout.create_cell(name)
-    ring = guard_ring(layout, RING_BOX, "p", dnw=dnw, name=f"{name}_tap")
+    drawn = mos(layout, switch["device"], _per_finger(switch), switch["l"], switch["fingers"], "top",
+                name=f"{name}_device")
+    top.insert(kdb.CellInstArray(drawn.cell.cell_index(), kdb.Trans()))
+
+    # Enclose the nfet in its p-tap ring, on deep n-well where asked
+    ring = guard_ring(layout, opening(layout, top, "p"), "p", dnw=dnw, name=f"{name}_tap")
     top.insert(kdb.CellInstArray(ring.cell.cell_index(), kdb.Trans()))
-    pins = {"VSS": Pin("VSS", "met1", ring.pins["tap"].box)}
-    rings = [dict(ring.rings[0], net="VSS", encloses=[])]
+
+    pins = {key: drawn.pins[key] for key in ("D", "G", "S")}
+    body = "B" if dnw else "VSS"
+    pins[body] = Pin(body, "met1", ring.pins["tap"].box)
+    devices = [dict(drawn.devices[0], role="switch", gate="G")]
+    rings = [dict(ring.rings[0], net=body, encloses=["switch"])]
     if dnw:
         pins["VNW"] = Pin("VNW", "met1", ring.pins["well"].box)
-        rings.append(dict(ring.rings[1], net="VNW", encloses=[]))
-    return _finish(top, layout, pins, [], rings)
+        rings.append(dict(ring.rings[1], net="VNW", encloses=["switch"]))
+
+        # Tap the substrate below the n-well ring
+        # Without a substrate contact the isolated body could merge with VSS unseen.
+        clear = opening(layout, top, "p")
+        height = tech.nm(0.41)
+        strip = kdb.Box(clear.left, clear.bottom - height, clear.right, clear.bottom)
+        tap_strip(top, layout, strip, "p")
+        pins["VSS"] = Pin("VSS", "met1", strip)
+    return _finish(top, layout, pins, devices, rings)
 
 
 def prim_ring(layout, name="prim_ring"):
-    """A p-tap ring alone."""
-    return _ring_alone(layout, name, dnw=False)
+    """A switch-size nfet in a p-tap ring, which is its body."""
+    return _switch_in_ring(layout, name, dnw=False)
 
 
 def prim_ring_dnw(layout, name="prim_ring_dnw"):
-    """A p-tap ring in an n-well ring on deep n-well."""
-    return _ring_alone(layout, name, dnw=True)
+    """A switch-size nfet in an isolated p-well: its body is the inner p-tap ring, in an n-well ring on deep n-well."""
+    return _switch_in_ring(layout, name, dnw=True)
 
 
 def prim_pair(layout, name="prim_pair"):

@@ -17,6 +17,12 @@ GATE_ROLES = {
     "prim_nmos": {
         "G": "source",
     },
+    "prim_ring": {
+        "G": "switch",
+    },
+    "prim_ring_dnw": {
+        "G": "switch",
+    },
     # Three devices on IREF: the reference and output sources and the four dummy fingers
     "prim_mirror": {
         "IREF": ("source", 3),
@@ -54,6 +60,8 @@ GATE_ROLES = {
 # Cells drawn at another cell's sizes
 SIZE_ROWS = {
     "prim_nmos": "dac16_unit",
+    "prim_ring": "dac16_unit",
+    "prim_ring_dnw": "dac16_unit",
     "prim_mirror": "dac16_unit",
     "prim_array": "dac16_unit",
     "dac16": "dac16_unit",

@@ -234,6 +234,87 @@ with known edge delays and time constants, and `tests/test_pulse_charge.py`
 runs the post script on synthetic waveforms. `doc/dac16_results.md` gives
 every figure of the sign-off run of 2026-12-21.
 
+### Switch overlap study
+
+A switch of an element conducts only while its gate lies above x + VT, so
+one switch stays on through an edge of D only if the higher of the two
+switch gates (p and n) never falls below that level. `make
+study-switch-overlap` checks this on the schematic for element 0. The
+threshold of each edge is the settled x + VT of the switch that was on
+before it, read from an operating point (D low for the rising edge, D high
+for the falling one). Read at the same instant as the gate, x + VT falls
+with x, and a switch that is already losing its current would read near
+zero.
+
+Each pulse run holds both outputs at the output voltage, feeds IREF with
+10 uA from VDD, keeps D1 to D8 high and D9 to D15 low, and pulses D0 once
+for 20 ns between its 50 % crossings. The slow edge is a D0 ramp of
+0.625 ns and the fast one a ramp of 0.125 ns (0.5 ns and 0.1 ns from 10 %
+to 90 %). Operating points with D0 low and D0 high in the same run give the
+settled values. An edge window runs from 1 ns before the 50 % crossing of
+D0 to 10 ns after it.
+
+| Corner | Process, VDD, temperature | Outputs (V) |
+|---|---|---|
+| tt, ss, ff | tt 3.3 V 27 C, ss 3.0 V 125 C, ff 3.6 V -40 C | 1.2, 1.65, 2.1 |
+| ffhot, sscold, sf | ff 3.6 V 125 C, ss 3.0 V -40 C, sf 3.3 V 27 C | 2.1 |
+
+Every corner runs both edges. The study prints one line a point and one
+supply line a corner.
+
+| Figure | What it is | Aim |
+|---|---|---|
+| switch_overlap_v | the least over both edges of max(v(p), v(n)) through the edge window less the settled x + VT, with each edge's own value beside it | 0 V or more at every point |
+| x_dip_v | the settled x less the lowest x through the edge window, larger edge | |
+| off_current_pct | the off switch's drain current in % of the element's current (both switch currents) at each operating point, larger one | 0.01 % or less at 1.2 V |
+| q_error_schematic_pct | the unit pulse charge error of the worse output, integrated as in the pulse bench | |
+| driver_share_ua | the drivers' share of the supply current with every element toggling | |
+
+The supply runs drive every D from one source as the supply bench does
+(each element toggles every 20 ns with 0.5 ns edges), hold both outputs at
+1.65 V, and average over the 20 cycles after the first 4. The driver share
+is the average current of the source VDDS in a copy of the top
+(`dac16_split`) whose 16 slices take their VDD pin from it. A second run of
+the unchanged top gives the average VDD current less the static one (the
+mean of the operating points with D low and D high). The study fails when
+the two differ by more than 5 % of the share or 0.5 uA, whichever is
+larger. Note that a driver bias placed in the top is not counted by the
+split copy, so it shows as such a difference.
+
+You can run the study on a candidate driver with `make study-switch-overlap
+SLICE=benches/studies/drivers/NAME.spice`. The file must define dac16_slice
+with the nets x, p and n and the switches XM1, XM2 and XM3 of the present
+slice. It can also define its own dac16 top with the same ports, which then
+replaces the top of `NETLIST` (`build/netlist/dac16.spice` unless you give
+another). `JOBS` (default 2) sets how many ngspice runs go at a time. Each
+run has its own folder under `build/studies/switch_overlap/`, such as
+`tt_1.65_slow` or `supply_ff_split`, with the filled deck from
+`benches/studies/`, the netlist, its `.spiceinit` and `ngspice.log`.
+
+| Exit | Last line | Meaning |
+|---|---|---|
+| 0 | SWITCH OVERLAP PASS | every point meets both aims |
+| 1 | SWITCH OVERLAP MISS | switch_overlap_v is below 0 V or off_current_pct at 1.2 V above 0.01 % somewhere |
+| 2 | SWITCH OVERLAP FAIL | a run could not be run or read (an ngspice error or "Timestep too small" in its log, a missing or garbled file, a point without a figure), or the supply runs disagree |
+
+The run of 2026-12-21 on the present schematic took 355 s with two runs at
+a time and 699 s of CPU time. It missed the overlap aim at all 24 points,
+always at the rising edge of D0. At 1.2 V output the falling edge kept a
+margin of +0.025 V to +0.428 V.
+
+| Figure | Worst | Where |
+|---|---|---|
+| switch_overlap_v | -2.228 V | ff, 2.1 V, fast edge |
+| x_dip_v | 0.972 V | sf, 2.1 V, slow edge |
+| off_current_pct at 1.2 V | 2.8e-13 % | ss |
+| q_error_schematic_pct | +0.621 % | sscold, 2.1 V, slow edge |
+| driver_share_ua | 13.341 uA | ffhot |
+
+`tests/test_switch_overlap.py` checks every figure on synthetic waveforms
+and runs one point (tt, 1.65 V, slow edge) with ngspice on a committed copy
+of the schematic netlist, because only a real run shows that the decks
+print and write what the study reads.
+
 ## Setting up
 
 Two commands do all of the set-up on a fresh machine:
@@ -246,7 +327,7 @@ Two commands do all of the set-up on a fresh machine:
 | `make size` | sizes the unit current source and writes `design/sizes.json` |
 | `make size-check` | sizes again into `build/size/` and compares with the committed file |
 | `make study-cm-sink` | runs the common-mode sink study of 16 elements into a bare integrator |
-| `make study-switch-overlap` | runs the switch overlap study of one element of the DAC schematic |
+| `make study-switch-overlap` | runs the switch overlap study of element 0 on the DAC schematic, or on a candidate driver given as `SLICE=` |
 | `make floorplan` | draws `doc/dac16_floorplan.png` from the DAC's GDS |
 | `make mc SAMPLES=N` | runs the element row with N samples at each corner, outside CI |
 | `make pelgrom-check` | compares the sampled element sigma of the last sign-off run with the Pelgrom prediction |
@@ -419,16 +500,18 @@ input pair.
 | prim_nmos | the DAC unit's current source in a p-tap ring | D G S B | 158.80 |
 | prim_pmos | a pfet of the same W, L and fingers in an n-tap ring | D G S B | 190.26 |
 | prim_mirror | `cascode_mirror` at the DAC unit sizes, ratio 1 | IREF OUT VCAS VSS | 792.35 |
-| prim_ring | a p-tap ring around a 5 um x 5 um box | VSS | 38.19 |
-| prim_ring_dnw | the same ring on deep n-well | VSS VNW | 98.01 |
+| prim_ring | one nfet of the DAC switch's size in a p-tap ring, which is its body | D G S VSS | 9.91 |
+| prim_ring_dnw | the same nfet in an isolated p-well: its body is the inner p-tap ring, inside an n-well ring on deep n-well, with a substrate tap strip below | D G S B VNW VSS | 58.34 |
 | prim_pair | an nfet pair, ABBA, 4 fingers of 2 um x 1.5 um a device, one dummy column at each end | DA DB GA GB S B | 103.00 |
 | prim_array | 16 DAC unit sources of 4 segments on a 16 x 4 grid, one dummy ring | U0 ... U15 G VSS | 3324.43 |
 
-The areas are those of the sign-off run of 2026-12-20
-(`signoff run signoff/prims.toml`). The two rings contain no device, and
-signoff's LVS refuses a schematic without one, so their LVS items stay
-open with a reason that starts with 'tool:'. The ring tests in
-`tests/test_prims.py` stand in for them.
+The areas of prim_ring and prim_ring_dnw are those of the sign-off run of
+2026-12-21 and the others those of 2026-12-20 (`signoff run
+signoff/prims.toml`). A ring is only ever used around devices, so each ring
+cell holds one nfet, and LVS judges the ring as the nfet's body. In
+prim_ring_dnw the body B is its own port and the substrate tap strip is
+VSS, so a body that reached the substrate would show as B shorted to VSS.
+Both ring cells extract with resistance.
 
 The mirror bench is netlisted from `xschem/mirror_tb.sch`. `make` writes
 it to `build/benches/mirror.sp`, and `make benches` copies it to
