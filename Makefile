@@ -50,11 +50,13 @@ signoff: layouts netlists decks
 	  signoff run signoff/$$config.toml || exit 1; \
 	done
 
-# Switch overlap study of one element of the DAC schematic
-study-switch-overlap: build/netlist/dac16.spice
-	mkdir -p build/studies/switch_overlap
-	printf 'set ngbehavior=hsa\nset num_threads=1\n' > build/studies/switch_overlap/.spiceinit
-	cd build/studies/switch_overlap && ngspice -b ../../../benches/studies/switch_overlap.sp
+# Switch overlap study of element 0 on the schematic, with the drivers of NETLIST or of a candidate SLICE
+NETLIST ?= build/netlist/dac16.spice
+SLICE ?=
+JOBS ?= 2
+study-switch-overlap: $(NETLIST) $(SLICE)
+	$(PYTHON) -m onetile.studies.switch_overlap --netlist $(NETLIST) $(if $(SLICE),--slice $(SLICE)) \
+	  -j $(JOBS) --out build/studies/switch_overlap
 
 # Check that every unit of each array has its centroid at the array centre
 centroid-check: $(ARRAYS:%=build/gds/%.gds)

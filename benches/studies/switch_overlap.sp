@@ -1,46 +1,70 @@
-* switch overlap study: dac16 element 0, both switch gates against x + VT
-* Element 0 toggles at 50 MHz with 0.5 ns edges, the other elements are static, both
-* outputs are held at 1.65 V. switch_overlap_v is the least, over the run, of the
-* higher switch gate less x and the switch's threshold from the operating point. A
-* negative figure means that both switches of the element are off at that instant.
-* The plan asks that both switches never turn off together.
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.include ../../netlist/dac16.spice
+* switch overlap study: dac16 element 0 pulsed once at %{point}
+* Run by make study-switch-overlap, which fills the fields and writes
+* dac16.spice into each run folder.
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice %{process}
+.temp %{temp}
+.include dac16.spice
+.options klu
 
-xdut D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 IREF OUTP OUTN VDD 0 dac16
-VDD VDD 0 3.3
+* Element 0 pulsed, elements 1 to 8 steer to OUTP and 9 to 15 to OUTN
+xdut D0 VDD VDD VDD VDD VDD VDD VDD VDD 0 0 0 0 0 0 0 IREF OUTP OUTN VDD 0 dac16
+VDD VDD 0 %{vdd}
 IIN VDD IREF 10u
-VOUTP OUTP 0 1.65
-VOUTN OUTN 0 1.65
-
-* Element 0 toggles, elements 1 to 7 steer to OUTP and 8 to 15 to OUTN
-VD0 D0 0 PULSE(0 3.3 9.6875n 0.625n 0.625n 19.375n 40n)
-VHIGH HIGH 0 3.3
-VLOW LOW 0 0
-RD1 HIGH D1 1
-RD2 HIGH D2 1
-RD3 HIGH D3 1
-RD4 HIGH D4 1
-RD5 HIGH D5 1
-RD6 HIGH D6 1
-RD7 HIGH D7 1
-RD8 LOW D8 1
-RD9 LOW D9 1
-RD10 LOW D10 1
-RD11 LOW D11 1
-RD12 LOW D12 1
-RD13 LOW D13 1
-RD14 LOW D14 1
-RD15 LOW D15 1
+VOUTP OUTP 0 %{vout}
+VOUTN OUTN 0 %{vout}
+VD0 D0 0 DC 0 PULSE(0 %{vdd} 5n %{ramp} %{ramp} %{width} 1)
 
 .control
+set numdgt=12
+setplot const
+let settled = vector(13)
+
+* Settle element 0 with D0 low, then high
 op
-let standing = v(xdut.x0.x) + @m.xdut.x0.xm3.msky130_fd_pr__nfet_g5v0d10v5[vth]
-tran 5p 52n 0 9.7p
-let gate = (v(xdut.x0.p) + v(xdut.x0.n) + abs(v(xdut.x0.p) - v(xdut.x0.n))) / 2
-meas tran gate_min MIN gate from=5n to=52n
-let overlap = gate_min - op1.standing
-echo switch_overlap_v = $&overlap
+let settled[0] = v(xdut.x0.x)
+let settled[1] = @m.xdut.x0.xm3.msky130_fd_pr__nfet_g5v0d10v5[vth]
+let settled[2] = @m.xdut.x0.xm2.msky130_fd_pr__nfet_g5v0d10v5[id]
+let settled[3] = @m.xdut.x0.xm3.msky130_fd_pr__nfet_g5v0d10v5[id]
+let settled[4] = -i(voutp)
+let settled[5] = -i(voutn)
+alter vd0 dc = %{vdd}
+op
+let settled[6] = v(xdut.x0.x)
+let settled[7] = @m.xdut.x0.xm2.msky130_fd_pr__nfet_g5v0d10v5[vth]
+let settled[8] = @m.xdut.x0.xm2.msky130_fd_pr__nfet_g5v0d10v5[id]
+let settled[9] = @m.xdut.x0.xm3.msky130_fd_pr__nfet_g5v0d10v5[id]
+let settled[10] = -i(voutp)
+let settled[11] = -i(voutn)
+let settled[12] = %{vdd}
+alter vd0 dc = 0
+
+* Name the settled values for the study
+setplot const
+let x_low = settled[0]
+let vt_n_low = settled[1]
+let id_p_low = settled[2]
+let id_n_low = settled[3]
+let ip_low = settled[4]
+let in_low = settled[5]
+let x_high = settled[6]
+let vt_p_high = settled[7]
+let id_p_high = settled[8]
+let id_n_high = settled[9]
+let ip_high = settled[10]
+let in_high = settled[11]
+let vdd = settled[12]
+print vdd x_low vt_n_low id_p_low id_n_low ip_low in_low x_high vt_p_high id_p_high id_n_high ip_high in_high > settled.txt
+
+* Pulse element 0 once
+* The 9.7 ps maximum step avoids the timestep too small abort that one
+* extracted transient hit at a D edge with 10 ps.
+tran 2p 38n 0 9.7p
+let node_x = v(xdut.x0.x)
+let gate_p = v(xdut.x0.p)
+let gate_n = v(xdut.x0.n)
+let ip = -i(voutp)
+let in = -i(voutn)
+settype notype node_x gate_p gate_n ip in
+write pulse.raw time node_x gate_p gate_n ip in v(d0)
 .endc
 .end
