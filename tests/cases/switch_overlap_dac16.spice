@@ -1,3 +1,4 @@
+* Netlisted by xschem/netlist.sh from xschem/dac16.sch of 2026-12-21 (two-inverter drivers) and kept fixed, so the real-run test does not follow the design
 .subckt dac16 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 IREF OUTP OUTN VDD VSS
 *.PININFO D0:I D1:I D2:I D3:I D4:I D5:I D6:I D7:I D8:I D9:I D10:I D11:I D12:I D13:I D14:I D15:I IREF:I OUTP:O OUTN:O VDD:B VSS:B
 XMS0 s0 IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=10 W=5.4 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
