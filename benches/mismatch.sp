@@ -133,27 +133,35 @@ XMB4 VCAS VCAS vlow VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=1.5 nf=1 ad='int((nf+
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMB5 vlow vlow VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1.5 W=1.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-x0 D0 s0 OUTP OUTN VCAS VDD VSS dac16_slice
-x1 D1 s1 OUTP OUTN VCAS VDD VSS dac16_slice
-x2 D2 s2 OUTP OUTN VCAS VDD VSS dac16_slice
-x3 D3 s3 OUTP OUTN VCAS VDD VSS dac16_slice
-x4 D4 s4 OUTP OUTN VCAS VDD VSS dac16_slice
-x5 D5 s5 OUTP OUTN VCAS VDD VSS dac16_slice
-x6 D6 s6 OUTP OUTN VCAS VDD VSS dac16_slice
-x7 D7 s7 OUTP OUTN VCAS VDD VSS dac16_slice
-x8 D8 s8 OUTP OUTN VCAS VDD VSS dac16_slice
-x9 D9 s9 OUTP OUTN VCAS VDD VSS dac16_slice
-x10 D10 s10 OUTP OUTN VCAS VDD VSS dac16_slice
-x11 D11 s11 OUTP OUTN VCAS VDD VSS dac16_slice
-x12 D12 s12 OUTP OUTN VCAS VDD VSS dac16_slice
-x13 D13 s13 OUTP OUTN VCAS VDD VSS dac16_slice
-x14 D14 s14 OUTP OUTN VCAS VDD VSS dac16_slice
-x15 D15 s15 OUTP OUTN VCAS VDD VSS dac16_slice
+x0 D0 s0 OUTP OUTN VCAS VDD VSS drvlow vtail dac16_slice
+x1 D1 s1 OUTP OUTN VCAS VDD VSS drvlow vtail dac16_slice
+x2 D2 s2 OUTP OUTN VCAS VDD VSS drvlow vtail dac16_slice
+x3 D3 s3 OUTP OUTN VCAS VDD VSS drvlow vtail dac16_slice
+x4 D4 s4 OUTP OUTN VCAS VDD VSS drvlow vtail dac16_slice
+x5 D5 s5 OUTP OUTN VCAS VDD VSS drvlow vtail dac16_slice
+x6 D6 s6 OUTP OUTN VCAS VDD VSS drvlow vtail dac16_slice
+x7 D7 s7 OUTP OUTN VCAS VDD VSS drvlow vtail dac16_slice
+x8 D8 s8 OUTP OUTN VCAS VDD VSS drvlow vtail dac16_slice
+x9 D9 s9 OUTP OUTN VCAS VDD VSS drvlow vtail dac16_slice
+x10 D10 s10 OUTP OUTN VCAS VDD VSS drvlow vtail dac16_slice
+x11 D11 s11 OUTP OUTN VCAS VDD VSS drvlow vtail dac16_slice
+x12 D12 s12 OUTP OUTN VCAS VDD VSS drvlow vtail dac16_slice
+x13 D13 s13 OUTP OUTN VCAS VDD VSS drvlow vtail dac16_slice
+x14 D14 s14 OUTP OUTN VCAS VDD VSS drvlow vtail dac16_slice
+x15 D15 s15 OUTP OUTN VCAS VDD VSS drvlow vtail dac16_slice
+XMR1 VSS VSS drvlow drvlow sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMR2 drvlow VDD drvlow VSS sky130_fd_pr__nfet_g5v0d10v5 L=10 W=20 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMR3 vtail pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=3 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMR4 vtail vtail drvlow VSS sky130_fd_pr__nfet_g5v0d10v5 L=8.5 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 .ends
 
 
-* expanding   symbol:  dac16_slice.sym # of pins=7
-.subckt dac16_slice D S OUTP OUTN VCAS VDD VSS
+* expanding   symbol:  dac16_slice.sym # of pins=9
+.subckt dac16_slice D S OUTP OUTN VCAS VDD VSS DRVLOW VTAIL
 *.ipin D
 *.iopin S
 *.opin OUTP
@@ -161,20 +169,32 @@ x15 D15 s15 OUTP OUTN VCAS VDD VSS dac16_slice
 *.ipin VCAS
 *.iopin VDD
 *.iopin VSS
+*.iopin DRVLOW
+*.ipin VTAIL
 XM1 x VCAS S VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=3 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XM2 OUTP p x VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XM3 OUTN n x VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XM4 n D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=0.7 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
+XM4 db D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XM5 n D VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1.2 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
+XM5 db D VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1.5 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XM6 p n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=0.9 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
+XM6 p db VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XM7 p n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
+XM7 p db pa VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XM8 pa n tail VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XM9 n D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.85 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XM10 n D na VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XM11 na p tail VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XM12 tail VTAIL DRVLOW VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.65 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 .ends
 
 .end

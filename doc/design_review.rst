@@ -302,17 +302,20 @@ kept in the repository, unless a row names its run.
      - A switch conducts only while its gate is above x + VT, which lies at
        2.15 V to 3.23 V over the corners and outputs because of body
        effect. Two rail-to-rail inverters cannot hold one gate that high
-       through an edge: none of 108 driver sizings tried kept a switch on,
-       and the most skewed one drew 45 uA and spoilt the pulse charge by
-       9 % to 17 %. The drivers are kept small and balanced.
-       ``make study-switch-overlap`` prints -1.76 V at tt and 1.65 V. The
-       charge of the gap goes to the switch that turns on, so on the
-       extracted block the pulse charge error stays between -0.22 % and
-       +0.73 % at every corner, output and edge (sign-off run of
-       2026-12-21). A reduced-swing or latching driver would meet the
-       rule.
-     - Still open, listed
-     - ``miss:dac16:switch_overlap``
+       through an edge: none of 108 sizings tried kept a switch on, and
+       the study printed -2.228 V at worst. The block now has a
+       make-before-break driver, the rail latch: each gate rises through a
+       pfet and falls only once the other gate has risen, through a tail
+       that holds the fall slow, down to the rail drvlow. The switch
+       overlap study of 2026-12-21 on the schematic read +0.118 V at worst
+       (tt, 2.1 V, slow edge) over every corner, output, edge and
+       crossing, with the off current at 1.2 V output at 1.6e-8 % or
+       less. Four candidates and their figures are given below under
+       "Driver candidates of D1". On the extracted block the sign-off run
+       of 2026-12-21 meets every row at tt, ss, ff and sf; the crossing
+       ss, 3.0 V, -40 C misses the pulse charge row (T4).
+     - Fixed
+     - none
    * - D2
      - Switch in saturation. The on-switch has its gate at VDD and sits in
        triode at 1.2 V and 1.65 V output.
@@ -356,3 +359,275 @@ kept in the repository, unless a row names its run.
        block both methods agree to 2.4e-5 % at worst.
      - Fixed
      - none
+
+Driver candidates of D1
+-----------------------
+
+Four drivers were run through the switch overlap study (``make
+study-switch-overlap``) on the schematic on 2026-12-21, at every corner,
+output and edge of the study and at its three crossings. The figures of
+each point are given below. The pulse error is the schematic figure of the
+study, which reads lower than the extracted block. The two candidates that
+were not drawn are kept under ``benches/studies/drivers/``. The one that
+keeps the slice's old ports runs against the schematic of the two
+inverters, which is kept as ``tests/cases/switch_overlap_dac16.spice``.
+
+The two inverters (``make study-switch-overlap
+NETLIST=tests/cases/switch_overlap_dac16.spice``) are the driver that the
+block had before. Both switches are off at every rising edge of D.
+
+.. csv-table:: Two inverters
+   :header: "Corner", "Output (V)", "Edge", "switch_overlap_v (V)", "x_dip_v (V)", "off_current_pct", "Pulse error (%)"
+   :widths: 8 8 7 14 10 12 12
+
+   "tt", "1.20", "slow", "-1.246", "0.290", "5.6e-15", "-0.125"
+   "tt", "1.20", "fast", "-1.328", "0.282", "5.6e-15", "-0.154"
+   "tt", "1.65", "slow", "-1.762", "0.610", "5.6e-15", "+0.112"
+   "tt", "1.65", "fast", "-1.801", "0.558", "5.6e-15", "+0.009"
+   "tt", "2.10", "slow", "-2.054", "0.846", "7.8e-17", "+0.374"
+   "tt", "2.10", "fast", "-2.079", "0.679", "7.8e-17", "+0.137"
+   "ss", "1.20", "slow", "-1.258", "0.334", "2.8e-13", "-0.036"
+   "ss", "1.20", "fast", "-1.250", "0.327", "2.8e-13", "-0.025"
+   "ss", "1.65", "slow", "-1.641", "0.625", "7.7e-15", "+0.245"
+   "ss", "1.65", "fast", "-1.680", "0.590", "7.7e-15", "+0.167"
+   "ss", "2.10", "slow", "-1.798", "0.724", "6.2e-15", "+0.385"
+   "ss", "2.10", "fast", "-1.792", "0.644", "6.2e-15", "+0.199"
+   "ff", "1.20", "slow", "-1.145", "0.248", "4.4e-15", "-0.280"
+   "ff", "1.20", "fast", "-1.283", "0.253", "4.4e-15", "-0.353"
+   "ff", "1.65", "slow", "-1.613", "0.553", "5.1e-15", "-0.055"
+   "ff", "1.65", "fast", "-1.743", "0.516", "5.1e-15", "-0.177"
+   "ff", "2.10", "slow", "-2.155", "0.863", "1.3e-18", "+0.208"
+   "ff", "2.10", "fast", "-2.228", "0.697", "1.3e-18", "-0.016"
+   "ffhot", "2.10", "slow", "-1.832", "0.899", "6.1e-16", "-0.076"
+   "ffhot", "2.10", "fast", "-1.860", "0.780", "6.1e-16", "-0.052"
+   "sscold", "2.10", "slow", "-2.032", "0.565", "1.6e-15", "+0.621"
+   "sscold", "2.10", "fast", "-2.079", "0.448", "1.6e-15", "+0.213"
+   "sf", "2.10", "slow", "-2.078", "0.972", "1.5e-16", "+0.501"
+   "sf", "2.10", "fast", "-2.188", "0.807", "1.5e-16", "+0.158"
+
+Driver share of the supply current, every element toggling (uA): tt 10.11, ss 8.76, ff 12.38, ffhot 13.34, sscold 7.99, sf 10.19.
+
+The starved latch (``SLICE=benches/studies/drivers/starved_latch.spice``)
+raises each gate through a pfet and lowers it through an nfet whose current
+is starved by a copy of the bias branch's lower diode. A pfet on the OUTN
+gate, driven by the OUTP gate, holds OUTN high until OUTP has passed VDD -
+abs(VTp). The slow fall keeps the falling gate above x + VT until the
+rising gate has passed it, but the driver draws as much as the two
+inverters, adds about 1 ns from D to the current, and its pulse error rises
+to 0.9 % at ss and -40 C, because the starved edge turns every small
+difference between the two paths into time.
+
+.. csv-table:: Starved latch
+   :header: "Corner", "Output (V)", "Edge", "switch_overlap_v (V)", "x_dip_v (V)", "off_current_pct", "Pulse error (%)"
+   :widths: 8 8 7 14 10 12 12
+
+   "tt", "1.20", "slow", "+1.056", "0.001", "5.6e-15", "+0.020"
+   "tt", "1.20", "fast", "+1.031", "0.004", "5.6e-15", "+0.021"
+   "tt", "1.65", "slow", "+0.571", "0.002", "5.6e-15", "-0.039"
+   "tt", "1.65", "fast", "+0.545", "0.007", "5.6e-15", "-0.062"
+   "tt", "2.10", "slow", "+0.247", "0.005", "7.8e-17", "+0.194"
+   "tt", "2.10", "fast", "+0.220", "0.020", "7.8e-17", "+0.142"
+   "ss", "1.20", "slow", "+0.829", "0.002", "2.8e-13", "-0.203"
+   "ss", "1.20", "fast", "+0.812", "0.006", "2.8e-13", "-0.260"
+   "ss", "1.65", "slow", "+0.417", "0.004", "7.7e-15", "-0.190"
+   "ss", "1.65", "fast", "+0.395", "0.015", "7.7e-15", "-0.245"
+   "ss", "2.10", "slow", "+0.282", "0.008", "6.2e-15", "+0.053"
+   "ss", "2.10", "fast", "+0.258", "0.025", "6.2e-15", "-0.050"
+   "ff", "1.20", "slow", "+1.338", "0.001", "4.4e-15", "+0.099"
+   "ff", "1.20", "fast", "+1.318", "0.004", "4.4e-15", "+0.222"
+   "ff", "1.65", "slow", "+0.834", "0.001", "5.1e-15", "-0.046"
+   "ff", "1.65", "fast", "+0.814", "0.005", "5.1e-15", "+0.069"
+   "ff", "2.10", "slow", "+0.367", "0.003", "1.3e-18", "-0.028"
+   "ff", "2.10", "fast", "+0.347", "0.007", "1.3e-18", "+0.069"
+   "ffhot", "2.10", "slow", "+0.562", "0.004", "6.1e-16", "-0.330"
+   "ffhot", "2.10", "fast", "+0.539", "0.010", "6.1e-16", "-0.330"
+   "sscold", "2.10", "slow", "+0.173", "0.004", "1.6e-15", "+0.897"
+   "sscold", "2.10", "fast", "+0.147", "0.024", "1.6e-15", "+0.884"
+   "sf", "2.10", "slow", "+0.284", "0.006", "1.5e-16", "+0.231"
+   "sf", "2.10", "fast", "+0.264", "0.017", "1.5e-16", "+0.106"
+
+Driver share of the supply current, every element toggling (uA): tt 11.24, ss 10.57, ff 12.18, ffhot 12.87, sscold 9.85, sf 11.23.
+
+The tracking low level (``NETLIST=tests/cases/switch_overlap_dac16.spice
+SLICE=benches/studies/drivers/tracking_low.spice``) pulls each gate down
+through a pfet follower whose gate is x, so that the off gate stops about
+one pfet threshold above x. It draws the least of the four at tt, but the
+follower tracks the pfet threshold rather than the switch's. The off
+current at 1.2 V output reads up to 0.008 % at the end of a state, against
+1e-6 % at the operating point, because the unbiased follower still creeps
+tens of ns after the edge, and a scratch run outside the study, at sf and
+1.2 V, read 0.53 %. Its slow fall turns into a pulse error of -3.35 % at ss
+and -40 C.
+
+.. csv-table:: Tracking low level
+   :header: "Corner", "Output (V)", "Edge", "switch_overlap_v (V)", "x_dip_v (V)", "off_current_pct", "Pulse error (%)"
+   :widths: 8 8 7 14 10 12 12
+
+   "tt", "1.20", "slow", "+0.984", "0.005", "4.0e-03", "-0.463"
+   "tt", "1.20", "fast", "+0.994", "0.015", "3.9e-03", "-0.443"
+   "tt", "1.65", "slow", "+0.494", "0.006", "8.0e-04", "-0.470"
+   "tt", "1.65", "fast", "+0.501", "0.024", "7.8e-04", "-0.472"
+   "tt", "2.10", "slow", "+0.158", "0.016", "3.8e-04", "-0.429"
+   "tt", "2.10", "fast", "+0.168", "0.040", "3.7e-04", "-0.431"
+   "ss", "1.20", "slow", "+0.727", "0.005", "8.2e-03", "+0.299"
+   "ss", "1.20", "fast", "+0.758", "0.027", "8.0e-03", "+0.233"
+   "ss", "1.65", "slow", "+0.322", "0.009", "2.5e-03", "+0.248"
+   "ss", "1.65", "fast", "+0.340", "0.037", "2.5e-03", "+0.199"
+   "ss", "2.10", "slow", "+0.186", "0.022", "2.4e-03", "+0.301"
+   "ss", "2.10", "fast", "+0.203", "0.046", "2.4e-03", "+0.270"
+   "ff", "1.20", "slow", "+1.234", "0.005", "2.3e-03", "-0.397"
+   "ff", "1.20", "fast", "+1.238", "0.011", "2.2e-03", "-0.240"
+   "ff", "1.65", "slow", "+0.740", "0.006", "3.2e-04", "-0.388"
+   "ff", "1.65", "fast", "+0.729", "0.015", "3.1e-04", "-0.255"
+   "ff", "2.10", "slow", "+0.255", "0.012", "6.8e-05", "-0.333"
+   "ff", "2.10", "fast", "+0.270", "0.025", "6.6e-05", "-0.240"
+   "ffhot", "2.10", "slow", "+0.415", "0.015", "4.4e-04", "-0.233"
+   "ffhot", "2.10", "fast", "+0.371", "0.039", "4.3e-04", "-0.163"
+   "sscold", "2.10", "slow", "+0.162", "0.007", "7.7e-04", "-2.634"
+   "sscold", "2.10", "fast", "+0.161", "0.036", "7.8e-04", "-3.355"
+   "sf", "2.10", "slow", "+0.248", "0.010", "5.3e-02", "+0.200"
+   "sf", "2.10", "fast", "+0.255", "0.042", "5.1e-02", "-0.214"
+
+Driver share of the supply current, every element toggling (uA): tt 7.76, ss 6.61, ff 9.97, ffhot 11.45, sscold 5.27, sf 7.45.
+
+The rail latch is the driver now in the block (``make
+study-switch-overlap`` on the schematic). Each gate rises through its pfet and falls to a
+shared rail, drvlow, through a stack of three nfets: an enable nfet driven
+from D, a cross nfet driven by the other gate, and a tail biased from the
+pbias mirror that limits the current. The falling gate starts only once the
+other gate has risen a threshold above the rail, and then falls slowly
+enough that the rising gate passes the settled x + VT first. drvlow is held
+near one pfet threshold above VSS by a pfet clamp in an n-well of its own,
+and a 200 um2 nfet capacitor holds it when all 16 gates fall together. The
+gates swing from VDD to drvlow, so the charge of the p and n lines is drawn
+over VDD - drvlow rather than VDD. It meets both aims at every point, and
+its driver share is 21 % under that of the two inverters at ff.
+
+.. csv-table:: Rail latch
+   :header: "Corner", "Output (V)", "Edge", "switch_overlap_v (V)", "x_dip_v (V)", "off_current_pct", "Pulse error (%)"
+   :widths: 8 8 7 14 10 12 12
+
+   "tt", "1.20", "slow", "+0.935", "0.012", "4.5e-11", "+0.105"
+   "tt", "1.20", "fast", "+0.943", "0.011", "4.6e-11", "-0.122"
+   "tt", "1.65", "slow", "+0.455", "0.025", "7.1e-15", "+0.170"
+   "tt", "1.65", "fast", "+0.464", "0.024", "7.1e-15", "-0.058"
+   "tt", "2.10", "slow", "+0.118", "0.073", "1.1e-14", "+0.200"
+   "tt", "2.10", "fast", "+0.149", "0.070", "1.1e-14", "-0.056"
+   "ss", "1.20", "slow", "+0.726", "0.014", "1.6e-08", "-0.151"
+   "ss", "1.20", "fast", "+0.723", "0.019", "1.6e-08", "-0.299"
+   "ss", "1.65", "slow", "+0.322", "0.038", "3.1e-11", "-0.068"
+   "ss", "1.65", "fast", "+0.318", "0.045", "3.1e-11", "-0.247"
+   "ss", "2.10", "slow", "+0.179", "0.071", "5.6e-12", "-0.091"
+   "ss", "2.10", "fast", "+0.173", "0.074", "5.6e-12", "-0.375"
+   "ff", "1.20", "slow", "+1.180", "0.009", "8.1e-14", "+0.165"
+   "ff", "1.20", "fast", "+1.207", "0.012", "8.2e-14", "-0.092"
+   "ff", "1.65", "slow", "+0.692", "0.018", "5.3e-15", "+0.230"
+   "ff", "1.65", "fast", "+0.709", "0.017", "5.3e-15", "-0.051"
+   "ff", "2.10", "slow", "+0.223", "0.044", "7.6e-15", "+0.282"
+   "ff", "2.10", "fast", "+0.263", "0.040", "7.6e-15", "+0.055"
+   "ffhot", "2.10", "slow", "+0.329", "0.049", "9.2e-15", "+0.086"
+   "ffhot", "2.10", "fast", "+0.365", "0.047", "9.2e-15", "-0.136"
+   "sscold", "2.10", "slow", "+0.122", "0.043", "1.6e-14", "+0.351"
+   "sscold", "2.10", "fast", "+0.124", "0.051", "1.6e-14", "+0.034"
+   "sf", "2.10", "slow", "+0.160", "0.071", "9.6e-15", "+0.336"
+   "sf", "2.10", "fast", "+0.175", "0.070", "9.6e-15", "+0.071"
+
+Driver share of the supply current, every element toggling (uA): tt 8.56, ss 7.81, ff 9.73, ffhot 10.89, sscold 6.83, sf 8.43.
+
+Third reading
+-------------
+
+The make-before-break driver and the study were read once more, for
+behaviour at limits and mode changes. T1 to T3 were read before the driver
+was drawn, and each changed the plan and the study. T4 comes from the
+sign-off run of the drawn driver.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 12 14
+
+   * - ID
+     - Case
+     - Finding and rule adopted
+     - Status
+     - Pending key
+   * - T1
+     - A fixed raised low level. For 2.1 V output the switch gates must
+       cross above the settled x + VT (3.05 V at tt, 2.70 V at ss, 3.23 V
+       at ff), which a raised low level can reach only at 2.4 V to 2.9 V,
+       and at 1.2 V output such a level turns the off switch on with 22 %
+       to 37 % of the unit current.
+     - The crossing is not raised by the low level. The driver is
+       make-before-break, and its low level, the rail drvlow, lies far
+       under the off switch's threshold at every output. The study reads
+       the off current at the operating points and at the end of each
+       state of the transient, because a low level that creeps after an
+       edge leaks more than the operating point shows. The rail latch
+       reads 1.6e-8 % at worst at 1.2 V output (ss), in the study run of
+       2026-12-21, where the tracking low level reads 0.008 %.
+     - Covered by the study
+     - none
+   * - T2
+     - The overlap read at one instant, and the NAND threshold. With x and
+       VT read at the same instant, a switch that still conducts reads
+       near zero while x falls. Cross-coupled NAND gates decide below VDD
+       - abs(VTp), under the level needed.
+     - The study takes the settled x + VT of the switch that was on before
+       each edge from an operating point and prints the dip of x, and
+       ``tests/test_switch_overlap.py`` holds it to a synthetic edge whose
+       instant reading is 0 V and settled reading -0.7 V. In the rail
+       latch the cross nfet only lets the falling gate start, and its tail
+       holds the fall slow enough that the rising gate passes the level
+       first. The study run of 2026-12-21 read +0.118 V of overlap at
+       worst (tt, 2.1 V, slow edge) and a dip of x of 0.074 V at most.
+     - Covered by the study
+     - none
+   * - T3
+     - Driver current against the supply row. A NAND-pair driver draws
+       twice the current of the two inverters at ff, which would put the
+       block near 211 uA against 200 uA.
+     - The drivers and their wiring get 25 uA at ff after extraction, a
+       candidate is drawn only if its schematic driver share times the
+       measured ratio of extracted to schematic driver current keeps the
+       supply row at ff, and it stays only if the extracted run meets the
+       row. The ratio was 1.98 for the two inverters (24.6 uA extracted
+       against 12.4 uA on the schematic at ff). The rail latch's 9.73 uA
+       at ff (study run of 2026-12-21) gives an estimate of 193.6 uA.
+       The sign-off run of 2026-12-21 on the extracted block with the
+       rail latch read 194.26 uA at ff, 190.68 uA to 194.26 uA over tt,
+       ss, ff and sf, and 196.21 uA at the crossing ff, 3.6 V and 125 C
+       (row supply_current_hot), against 198.4 uA at ff and 200.02 uA at
+       that crossing with the two inverters.
+     - Covered by the supply rows
+     - none
+   * - T4
+     - A handover that waits on a floating gate. At the falling edge of D
+       the OUTP gate loses its pull-up as soon as db rises, while its
+       pull-down waits for both db and the OUTN gate. For that time the
+       gate floats over a conducting switch and follows the common source
+       node up, so it must first fall from above VDD before the current
+       moves to OUTN. At the rising edge of D the OUTN gate is held
+       until D is high and is not lifted as far.
+     - The sign-off run of 2026-12-21 put the pulse charge error at ss,
+       3.0 V, -40 C and 2.1 V output at 1.108 % (OUTN, 0.5 ns edge),
+       over the 1 % limit, where the two inverters read 0.936 %. A
+       scratch run on the extracted netlist of that point, with the gate
+       nodes of element 0 saved, read the OUTP gate at 3.26 V and the
+       handover (OUTP current half way) 1.30 ns after the falling edge
+       starts, against 1.15 ns after the rising edge. Six changes were
+       run on copies of the extracted netlist of that run, with the slow
+       edge and, for the pull-up sizes, the fast edge, at this crossing,
+       at tt and 2.1 V, and at ss and 1.2 V. The OUTN pull-up (now 0.42
+       um by 0.85 um) at 0.5 by 0.5, 0.42 by 0.65, 0.42 by 0.5 and 0.7
+       by 0.5 read 0.82 %, 1.03 %, 0.93 % and 0.62 % at the crossing,
+       and -1.13 %, -0.73 %, -0.97 % and -1.41 % at ss and 1.2 V: a
+       stronger pull-up ends every pulse earlier, most at low output.
+       Swapping the enable and cross nfets of the OUTP stack read 1.13 %
+       at the crossing, and of both stacks 1.85 %. Only the 0.42 by 0.5
+       pull-up meets 1 % at the three points, by 0.07 % and 0.03 %,
+       which leaves nothing for the points not run or for mismatch, so
+       the sizes stay. The fix is in the topology: the falling gate's
+       pull-up must hold it until its pull-down starts. These runs are
+       scratch runs and are not kept in the repository.
+     - Still open, listed; the row runs as a stretch row
+     - ``miss:dac16:charge_asymmetry_cold``

@@ -4,6 +4,7 @@ import copy
 import json
 import subprocess
 import sys
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as kdb
@@ -69,6 +70,7 @@ def test_manifest_rings_and_units(built):
     assert all(r["net"] and r["encloses"] for r in rings)
     nets = [r["net"] for r in rings]
     assert nets.count("VDD") >= 1 and nets.count("VSS") >= 3
+    assert nets.count("drvlow") == 1
     array = manifest["array"]
     assert list(array["units"]) == block.UNITS
     assert all(len(positions) == 4 for positions in array["units"].values())
@@ -153,19 +155,20 @@ def test_slice_rules_by_drain_and_kind(netlist):
     design = json.loads((ROOT / "design" / "sizes.json").read_text())
     text = netlist("dac16")
 
-    # INV2's nfet on a drain that no rule names
-    moved = text.replace("XM7 p n VSS VSS", "XM7 q n VSS VSS")
-    assert "XM7 q n VSS VSS" in moved
+    # The OUTP gate's enable nfet on a drain that no rule names
+    moved = text.replace("XM7 p db pa VSS", "XM7 q db pa VSS")
+    assert "XM7 q db pa VSS" in moved
     mismatches = size_check.compare(moved, design, "dac16_slice")
     print("\n".join(mismatches))
-    assert "XM7: gate n matches no row of sizes.json" in mismatches
-    assert "no device with gate N P NFET (inv2_n)" in mismatches
+    assert "XM7: gate db matches no row of sizes.json" in mismatches
+    assert "no device with gate DB P NFET (enable_n)" in mismatches
 
-    # INV1's pfet at INV2's size
-    resized = text.replace("XM4 n D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=0.7",
-                           "XM4 n D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=0.9")
+    # The OUTN gate's pull-up at the OUTP gate's size
+    resized = text.replace("XM9 n D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.85 W=0.42",
+                           "XM9 n D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=0.5")
     assert resized != text
-    assert size_check.compare(resized, design, "dac16_slice") == ["XM4 (inv1_p): W=0.9, sizes.json has 0.7"]
+    assert size_check.compare(resized, design, "dac16_slice") == [
+        "XM9 (pull_up_n): W=0.5, sizes.json has 0.42", "XM9 (pull_up_n): L=0.5, sizes.json has 0.85"]
 
 
 def channel_sizes(gds):
@@ -174,6 +177,25 @@ def channel_sizes(gds):
     channels = region(layout, cell, "poly") & region(layout, cell, "diff")
     return [(round(p.bbox().height() * layout.dbu, 3), round(p.bbox().width() * layout.dbu, 3))
             for p in channels.each()]
+
+
+def test_driver_and_rail_channels_drawn(built):
+    sizes = load_sizes()
+
+    # Devices of each slice (XM4 to XM12) and of the driver rail in the top cell
+    per_slice = {"drive_inv_p": 1, "drive_inv_n": 1, "pull_up_p": 1, "pull_up_n": 1, "enable_n": 2, "cross_n": 2,
+                 "tail_n": 1}
+    rail = {"rail_clamp_p": 1, "rail_cap_n": 1, "tail_feed_p": 1, "tail_diode_n": 1}
+    expected = Counter()
+    for rows, copies in ((per_slice, 16), (rail, 1)):
+        for role, count in rows.items():
+            row = sizes[role]
+            expected[(round(row["w"] / row["fingers"], 3), row["l"])] += count * copies * row["fingers"]
+
+    drawn = Counter(channel_sizes(built[0]))
+    for (w, l), count in sorted(expected.items()):
+        print(f"{w} um x {l} um: {drawn[(w, l)]} channels drawn, {count} in the schematic")
+    assert all(drawn[size] == count for size, count in expected.items())
 
 
 def test_cascode_l_halved_drawn(built, tmp_path):

@@ -30,12 +30,12 @@ def test_clean_block_passes(clean):
     report = check(*clean, RINGS)
     print("\n".join(report.lines))
     assert report.passed
-    assert len(report.lines) == 6
+    assert len(report.lines) == 8
 
 
 @pytest.mark.parametrize("patch, ring, says", [
     ("ring_segment_removed.patch", "driver pfets", "is not one closed annulus"),
-    ("ring_omitted.patch", "bias pfets", "missing: no n-tap ring holds exactly 3 p 1.4 x 3"),
+    ("ring_omitted.patch", "bias pfets", "missing: no n-tap ring holds exactly 1 p 0.42 x 3, 3 p 1.4 x 3"),
 ])
 def test_fault_is_caught(tmp_path, patch, ring, says):
     target = copy_project(tmp_path)

@@ -36,14 +36,16 @@ def dip(time, centre, depth):
     return depth * np.clip((0.3 * NS - np.abs(time - centre)) / (0.2 * NS), 0, 1)
 
 
-def waveforms(gate_rise=0.5, gate_fall=0.5, x_rise=0.3, x_fall=0.2, scale_p=1.0, scale_n=1.0):
+def waveforms(gate_rise=0.5, gate_fall=0.5, x_rise=0.3, x_fall=0.2, scale_p=1.0, scale_n=1.0, leak_n=1e-21,
+              leak_p=1e-21):
     """Synthetic pulse point.
 
     The higher gate dips to THRESHOLD + gate_rise at D0's rising crossing
     and to THRESHOLD + gate_fall at its falling one, carried by gate_n
     outside the pulse and by gate_p inside it. x dips by x_rise and x_fall
     at the same instants, and each output carries scale times the unit
-    current while D0 is high.
+    current while D0 is high. The off switch carries leak_n while D0 is
+    high and leak_p after the pulse.
     """
     time = np.arange(0, 38 * NS + STEP / 2, STEP)
     d0 = VDD * np.interp(time, [5 * NS, 5 * NS + RAMP, 25 * NS, 25 * NS + RAMP], [0, 1, 1, 0])
@@ -54,7 +56,10 @@ def waveforms(gate_rise=0.5, gate_fall=0.5, x_rise=0.3, x_fall=0.2, scale_p=1.0,
     node_x = X - dip(time, RISE, x_rise) - dip(time, FALL, x_fall)
     ip = 80e-6 + scale_p * CURRENT * d0 / VDD
     in_ = 80e-6 - scale_n * CURRENT * d0 / VDD
-    return {"time": time, "node_x": node_x, "gate_p": gate_p, "gate_n": gate_n, "ip": ip, "in": in_, "v(d0)": d0}
+    id_p = np.where(inside, CURRENT, np.where(time >= FALL, leak_p, 1e-21))
+    id_n = np.where(inside, leak_n, CURRENT)
+    return {"time": time, "node_x": node_x, "gate_p": gate_p, "gate_n": gate_n, "ip": ip, "in": in_, "v(d0)": d0,
+            "id_p": id_p, "id_n": id_n}
 
 
 def figures(values=None, **options):
@@ -180,6 +185,18 @@ def test_off_current_greater_in_either_order(low, high):
     print(f"off {found.off_low:.5f} % with D low, {found.off_high:.5f} % with D high")
     assert found.off_current == pytest.approx(100 * 2e-9 / (CURRENT + 2e-9), rel=1e-9)
     assert max(found.off_low, found.off_high) == found.off_current
+
+
+@pytest.mark.parametrize("leak_n, leak_p, state", [(3e-9, 1e-9, "high"), (1e-9, 3e-9, "low")])
+def test_off_current_at_end_of_state_in_either_order(leak_n, leak_p, state):
+    found = figures(leak_n=leak_n, leak_p=leak_p)
+    print(f"operating points {found.off_low:.2e} % and {found.off_high:.2e} %, end of the high state "
+          f"{found.off_end_high:.5f} %, end of the run {found.off_end_low:.5f} %")
+    assert max(found.off_low, found.off_high) < 1e-10
+    assert found.off_end_high == pytest.approx(100 * leak_n / (CURRENT + leak_n), rel=1e-9)
+    assert found.off_end_low == pytest.approx(100 * leak_p / (CURRENT + leak_p), rel=1e-9)
+    assert found.off_current == pytest.approx(100 * 3e-9 / (CURRENT + 3e-9), rel=1e-9)
+    assert found.off_current == (found.off_end_high if state == "high" else found.off_end_low)
 
 
 @pytest.mark.parametrize("scale_p, scale_n, output", [(1.002, 0.997, "OUTN"), (0.997, 1.002, "OUTP")])

@@ -382,6 +382,64 @@ C {dac16_slice.sym} 840 500 0 0 {name=x12}
 C {dac16_slice.sym} 1100 500 0 0 {name=x13}
 C {dac16_slice.sym} 1360 500 0 0 {name=x14}
 C {dac16_slice.sym} 1620 500 0 0 {name=x15}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -360 0 0 {name=MR1
+L=0.5
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 -360 0 0 {name=MR2
+L=10
+W=20
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -180 0 0 {name=MR3
+L=3
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 -180 0 0 {name=MR4
+L=8.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+T {Driver rail and tail bias} 700 -470 0 0 0.4 0.4 {}
+T {MR1 clamps the rail drvlow near one pfet threshold above VSS and takes the charge of every falling switch gate. It sits in an n-well of its own on drvlow. MR2 holds the rail when all 16 gates fall together. MR3 copies 0.15 of the pbias diode into the tail diode MR4, whose gate biases the tail of every driver.} 700 -100 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} -260 -390 0 1 {name=l1 sig_type=std_logic lab=s0}
 C {devices/lab_pin.sym} -300 -360 0 0 {name=l2 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} -260 -330 0 1 {name=l3 sig_type=std_logic lab=VSS}
@@ -590,3 +648,51 @@ C {devices/lab_pin.sym} 1720 480 0 1 {name=l205 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 1520 480 0 0 {name=l206 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1520 520 0 0 {name=l207 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1520 540 0 0 {name=l208 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -100 300 0 1 {name=l209 sig_type=std_logic lab=drvlow}
+C {devices/lab_pin.sym} -100 320 0 1 {name=l210 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 160 300 0 1 {name=l211 sig_type=std_logic lab=drvlow}
+C {devices/lab_pin.sym} 160 320 0 1 {name=l212 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 420 300 0 1 {name=l213 sig_type=std_logic lab=drvlow}
+C {devices/lab_pin.sym} 420 320 0 1 {name=l214 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 680 300 0 1 {name=l215 sig_type=std_logic lab=drvlow}
+C {devices/lab_pin.sym} 680 320 0 1 {name=l216 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 940 300 0 1 {name=l217 sig_type=std_logic lab=drvlow}
+C {devices/lab_pin.sym} 940 320 0 1 {name=l218 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 1200 300 0 1 {name=l219 sig_type=std_logic lab=drvlow}
+C {devices/lab_pin.sym} 1200 320 0 1 {name=l220 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 1460 300 0 1 {name=l221 sig_type=std_logic lab=drvlow}
+C {devices/lab_pin.sym} 1460 320 0 1 {name=l222 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 1720 300 0 1 {name=l223 sig_type=std_logic lab=drvlow}
+C {devices/lab_pin.sym} 1720 320 0 1 {name=l224 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} -100 520 0 1 {name=l225 sig_type=std_logic lab=drvlow}
+C {devices/lab_pin.sym} -100 540 0 1 {name=l226 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 160 520 0 1 {name=l227 sig_type=std_logic lab=drvlow}
+C {devices/lab_pin.sym} 160 540 0 1 {name=l228 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 420 520 0 1 {name=l229 sig_type=std_logic lab=drvlow}
+C {devices/lab_pin.sym} 420 540 0 1 {name=l230 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 680 520 0 1 {name=l231 sig_type=std_logic lab=drvlow}
+C {devices/lab_pin.sym} 680 540 0 1 {name=l232 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 940 520 0 1 {name=l233 sig_type=std_logic lab=drvlow}
+C {devices/lab_pin.sym} 940 540 0 1 {name=l234 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 1200 520 0 1 {name=l235 sig_type=std_logic lab=drvlow}
+C {devices/lab_pin.sym} 1200 540 0 1 {name=l236 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 1460 520 0 1 {name=l237 sig_type=std_logic lab=drvlow}
+C {devices/lab_pin.sym} 1460 540 0 1 {name=l238 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 1720 520 0 1 {name=l239 sig_type=std_logic lab=drvlow}
+C {devices/lab_pin.sym} 1720 540 0 1 {name=l240 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 820 -390 0 1 {name=l241 sig_type=std_logic lab=drvlow}
+C {devices/lab_pin.sym} 780 -360 0 0 {name=l242 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 -330 0 1 {name=l243 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 -360 0 1 {name=l244 sig_type=std_logic lab=drvlow}
+C {devices/lab_pin.sym} 980 -390 0 1 {name=l245 sig_type=std_logic lab=drvlow}
+C {devices/lab_pin.sym} 940 -360 0 0 {name=l246 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 980 -330 0 1 {name=l247 sig_type=std_logic lab=drvlow}
+C {devices/lab_pin.sym} 980 -360 0 1 {name=l248 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 -210 0 1 {name=l249 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 780 -180 0 0 {name=l250 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 820 -150 0 1 {name=l251 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 820 -180 0 1 {name=l252 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 980 -210 0 1 {name=l253 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 940 -180 0 0 {name=l254 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 980 -150 0 1 {name=l255 sig_type=std_logic lab=drvlow}
+C {devices/lab_pin.sym} 980 -180 0 1 {name=l256 sig_type=std_logic lab=VSS}

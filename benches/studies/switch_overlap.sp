@@ -55,16 +55,19 @@ let in_high = settled[11]
 let vdd = settled[12]
 print vdd x_low vt_n_low id_p_low id_n_low ip_low in_low x_high vt_p_high id_p_high id_n_high ip_high in_high > settled.txt
 
-* Pulse element 0 once
+* Pulse element 0 once, keeping the switch currents for the off current at the end of each state
 * The 9.7 ps maximum step avoids the timestep too small abort that one
 * extracted transient hit at a D edge with 10 ps.
+save all @m.xdut.x0.xm2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.x0.xm3.msky130_fd_pr__nfet_g5v0d10v5[id]
 tran 2p 38n 0 9.7p
 let node_x = v(xdut.x0.x)
 let gate_p = v(xdut.x0.p)
 let gate_n = v(xdut.x0.n)
 let ip = -i(voutp)
 let in = -i(voutn)
-settype notype node_x gate_p gate_n ip in
-write pulse.raw time node_x gate_p gate_n ip in v(d0)
+let id_p = @m.xdut.x0.xm2.msky130_fd_pr__nfet_g5v0d10v5[id]
+let id_n = @m.xdut.x0.xm3.msky130_fd_pr__nfet_g5v0d10v5[id]
+settype notype node_x gate_p gate_n ip in id_p id_n
+write pulse.raw time node_x gate_p gate_n ip in v(d0) id_p id_n
 .endc
 .end

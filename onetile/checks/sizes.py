@@ -28,18 +28,25 @@ GATE_ROLES = {
         "IREF": ("source", 3),
         "VCAS": ("cascode", 2),
     },
-    # Drivers: INV1 from D to n, INV2 from n to p
+    # Driver: the data inverter, a pull-up and an enable, cross and tail
+    # stack a gate, told apart by drain and kind where one gate drives both
     "dac16_slice": {
         "VCAS": "cascode",
-        "P": "switch",
+        "P OUTP": "switch",
         "N OUTN": "switch",
-        "D N nfet": "inv1_n",
-        "D N pfet": "inv1_p",
-        "N P nfet": "inv2_n",
-        "N P pfet": "inv2_p",
+        "D DB pfet": "drive_inv_p",
+        "D DB nfet": "drive_inv_n",
+        "DB P pfet": "pull_up_p",
+        "DB P nfet": "enable_n",
+        "D N pfet": "pull_up_n",
+        "D N nfet": "enable_n",
+        "N PA": "cross_n",
+        "P NA": "cross_n",
+        "VTAIL": "tail_n",
     },
     # The 16 sources, the reference and the array's dummies, the reference
-    # cascode and the bias branch; the elements' slices are checked on their own
+    # cascode, the bias branch and the driver rail; the elements' slices are
+    # checked on their own
     "dac16": {
         "IREF": ("source", 17),
         "IREF PBIAS": "bias_sink",
@@ -49,6 +56,10 @@ GATE_ROLES = {
         "PBIAS PBIAS": "bias_diode_p",
         "PBIAS VCAS": "bias_mirror_p",
         "VLOW": "bias_lower_n",
+        "VSS VSS pfet": "rail_clamp_p",
+        "VDD": "rail_cap_n",
+        "PBIAS VTAIL": "tail_feed_p",
+        "VTAIL VTAIL": "tail_diode_n",
     },
     # The dummy segments are one device of many fingers, each a source finger
     "prim_array": {

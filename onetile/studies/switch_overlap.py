@@ -45,7 +45,7 @@ DATA = " ".join(["D"] * SLICES)
 
 PULSE_SETTLED = ("vdd", "x_low", "vt_n_low", "id_p_low", "id_n_low", "ip_low", "in_low",
                  "x_high", "vt_p_high", "id_p_high", "id_n_high", "ip_high", "in_high")
-PULSE_VECTORS = ("time", "node_x", "gate_p", "gate_n", "ip", "in", "v(d0)")
+PULSE_VECTORS = ("time", "node_x", "gate_p", "gate_n", "ip", "in", "v(d0)", "id_p", "id_n")
 SUPPLY_SETTLED = ("static_low", "static_high")
 SUPPLY_VECTORS = ("time", "supply_total", "supply_slices")
 
@@ -109,6 +109,8 @@ class PulseFigures:
     off_high: float
     error_p: float
     error_n: float
+    off_end_high: float = 0.0
+    off_end_low: float = 0.0
 
     @property
     def least_edge(self):
@@ -124,7 +126,7 @@ class PulseFigures:
 
     @property
     def off_current(self):
-        return max(self.off_low, self.off_high)
+        return max(self.off_low, self.off_high, self.off_end_high, self.off_end_low)
 
     @property
     def q_error(self):
@@ -185,6 +187,23 @@ def off_currents(settled):
     return 100 * abs(settled["id_p_low"]) / low, 100 * abs(settled["id_n_high"]) / high
 
 
+def end_of_state_off(time, id_p, id_n, fall):
+    """Off switch current in % of the element's current at the end of each state of the transient.
+
+    A low gate level that is still creeping after an edge leaks more than
+    the operating point shows, so the OUTN switch is read 1 ns before D0
+    falls and the OUTP switch at the end of the run.
+    """
+    readings = []
+    for at, off in ((fall - EDGE_BEFORE, id_n), (time[-1], id_p)):
+        current_p, current_n, leak = np.interp(at, time, id_p), np.interp(at, time, id_n), np.interp(at, time, off)
+        total = current_p + current_n
+        if total <= 0:
+            raise CheckError(f"element current not positive at {at * 1e9:.3f} ns ({total:.6g} A)")
+        readings.append(100 * abs(leak) / total)
+    return tuple(readings)
+
+
 def pulse_errors(time, ip, in_, rise, fall, settled):
     """Pulse charge error of each output in % of the element's own settled current times the period."""
     unit_p = (settled["ip_high"] - settled["ip_low"]) * PERIOD
@@ -200,15 +219,15 @@ def pulse_errors(time, ip, in_, rise, fall, settled):
     return 100 * (charge_p - unit_p) / unit_p, 100 * (charge_n - unit_n) / unit_n
 
 
-def pulse_figures(time, node_x, gate_p, gate_n, ip, in_, d0, settled):
+def pulse_figures(time, node_x, gate_p, gate_n, ip, in_, d0, id_p, id_n, settled):
     """Every figure of one pulse point from its waveforms and settled values.
 
     The threshold of each edge is the x + VT of the switch that was on
     before it, from the operating point. Read at the same instant as the
     gate, a switch that still conducts would read near zero while x falls.
     """
-    time, node_x, gate_p, gate_n, ip, in_, d0 = (np.asarray(vector, dtype=float)
-                                                 for vector in (time, node_x, gate_p, gate_n, ip, in_, d0))
+    time, node_x, gate_p, gate_n, ip, in_, d0, id_p, id_n = (
+        np.asarray(vector, dtype=float) for vector in (time, node_x, gate_p, gate_n, ip, in_, d0, id_p, id_n))
     rise, fall = crossings(time, d0, settled["vdd"] / 2)
     if abs(fall - rise - PERIOD) > WIDTH_TOLERANCE:
         raise CheckError(f"bad D0 pulse, {(fall - rise) * 1e9:.4f} ns between its 50 % crossings, "
@@ -221,8 +240,9 @@ def pulse_figures(time, node_x, gate_p, gate_n, ip, in_, d0, settled):
                    edge_dip(time, node_x, settled["x_high"], fall))
 
     off_low, off_high = off_currents(settled)
+    off_end_high, off_end_low = end_of_state_off(time, id_p, id_n, fall)
     error_p, error_n = pulse_errors(time, ip, in_, rise, fall, settled)
-    return PulseFigures(rising, falling, off_low, off_high, error_p, error_n)
+    return PulseFigures(rising, falling, off_low, off_high, error_p, error_n, off_end_high, off_end_low)
 
 
 def average(time, values, start=SUPPLY_START, stop=SUPPLY_STOP):

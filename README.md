@@ -104,31 +104,57 @@ OUTP and OUTN together sink 16 x IREF (160 uA) at every code, so each sinks
 that current, so the loop filter must source it at each virtual ground.
 
 Each element is a current source in the array (4 x 1.35 um by 10 um), a
-cascode (2 x 1.5 um by 1 um) and a switch pair (1 um by 0.5 um). D drives
-INV1, whose output is the gate of the OUTN switch, and INV2 follows it and
-drives the OUTP switch, so D high steers the current to OUTP. The source
-gates sit on IREF, the drain of the reference cascode, so the reference
-source sees the same drain voltage as the elements. The bias branch takes
-IREF / 4 through one source finger, mirrors half of it with two pfets of
-1.4 um by 3 um fingers, and passes it through one cascode finger stacked on
-a short diode, whose gate is VCAS. It draws about 3.8 uA.
+cascode (2 x 1.5 um by 1 um) and a switch pair (1 um by 0.5 um), with its
+switch driver. D high steers the current to OUTP. The source gates sit on
+IREF, the drain of the reference cascode, so the reference source sees the
+same drain voltage as the elements. The bias branch takes IREF / 4 through
+one source finger, mirrors half of it with two pfets of 1.4 um by 3 um
+fingers, and passes it through one cascode finger stacked on a short diode,
+whose gate is VCAS. It draws about 3.8 uA.
+
+The driver keeps one switch of an element on through every edge of D
+(make-before-break). A switch conducts only while its gate lies above x +
+VT, where x is the common source node, and x + VT reaches 3.05 V at tt and
+3.23 V at ff for 2.1 V output. Each switch gate (p for OUTP, n for OUTN)
+rises through a pfet and falls to a shared driver rail, drvlow, through
+three nfets in series: an enable nfet driven from D, a cross nfet driven by
+the other switch gate, and a tail. The falling gate therefore starts only
+once the other gate has risen, and the tail, biased by a copy of the pbias
+mirror, lets it fall slowly enough that the rising gate passes x + VT
+first. D drives the OUTN side directly and the OUTP side through the data
+inverter (db), whose threshold lies near mid supply.
+
+The gates swing from VDD down to drvlow rather than to VSS, so the charge
+of the long p and n lines is drawn over VDD - drvlow. A pfet clamp, in an
+n-well of its own on drvlow, holds the rail near one pfet threshold above
+VSS (0.7 V to 1.3 V over the corners and the switching activity), and an
+nfet capacitor of 200 um2 (gate on VDD) holds it when all 16 gates fall
+together. That level lies far below x + VT at 1.2 V output, so the off
+switch stays off.
 
 | Device | Row of sizes.json | W (um) | L (um) | Fingers |
 |---|---|---|---|---|
-| INV1 pfet, nfet | inv1_p, inv1_n | 0.7, 0.42 | 0.5, 1.2 | 1 |
-| INV2 pfet, nfet | inv2_p, inv2_n | 0.9, 0.42 | 0.5, 0.5 | 1 |
+| data inverter pfet, nfet (db from D) | drive_inv_p, drive_inv_n | 0.42 | 1, 1.5 | 1 |
+| OUTP and OUTN gate pull-ups | pull_up_p, pull_up_n | 0.5, 0.42 | 0.5, 0.85 | 1 |
+| enable nfets (gates db and D) | enable_n | 0.42 | 0.5 | 1 |
+| cross nfets (gates n and p) | cross_n | 0.42 | 0.5 | 1 |
+| tail to drvlow (gate vtail) | tail_n | 0.42 | 0.65 | 1 |
+| rail clamp pfet, in its own n-well | rail_clamp_p | 4 | 0.5 | 1 |
+| rail capacitor nfet (gate VDD) | rail_cap_n | 20 | 10 | 2 |
+| tail feed pfet (gate pbias), tail diode | tail_feed_p, tail_diode_n | 0.42 | 3, 8.5 | 1 |
 | bias sink (gate IREF) | bias_sink | 1.35 | 10 | 1 |
 | bias pfet diode, mirror | bias_diode_p, bias_mirror_p | 2.8, 1.4 | 3 | 2, 1 |
 | bias upper and lower nfet diodes | bias_upper_n, bias_lower_n | 1.5 | 1, 1.5 | 1 |
 
+The tail feed copies 0.15 of the pbias diode (0.375 uA) into the tail
+diode, whose source is on drvlow, so the tail current follows the rail.
 Scratch runs on the schematic netlist of 2026-12-20, which are not kept in
 the repository, put VCAS at 2.13 V (tt), 2.02 V (ss) and 2.19 V (ff),
 within 5 mV from 3.0 V to 3.6 V. At ss the
 sources and cascodes keep 0.095 V and 0.102 V of vds - vdsat, inside a VCAS
-window of 1.90 V to 2.14 V. The plan asks that both switches of an element
-never turn off together, and these drivers do not meet that
-(`make study-switch-overlap`, listed in `signoff/pending`). The design
-review explains why (D1).
+window of 1.90 V to 2.14 V. The switch overlap study below compares this
+driver with the two inverters that it replaced and with two other
+candidates, and the design review (D1) gives every figure.
 
 ### Layout
 
@@ -143,19 +169,27 @@ risers, and back along met2 jogs to the cascode of each element. The route
 of each unit has its own length, because it depends on where its bar and
 its head sit. The heads form one row above the jogs in a p-tap ring, with
 the reference cascode on the left. OUTN and OUTP run as met3 buses above
-that ring. The driver nfets sit above the buses in a p-tap ring and the
-driver pfets above them in an n-tap ring, one column of two inverters over
-each head. The bias branch sits to the right of the heads, its nfets in a
-p-tap ring and its pfets in an n-tap ring. IREF reaches the bias on a met3
-line through the heads, and VCAS leaves the heads' cascode gate line on
-met3.
+that ring. One driver column sits over each head, at a pitch of 7.2 um,
+which the widest driver row sets. The driver pfets sit right above the
+buses in an n-tap ring on VDD, and the driver nfets above them in a p-tap
+ring on VSS, in two rows a column (the two pull-down stacks, then the data
+inverter's nfet and the tail). The p and n lines rise from the switch gates
+as narrow met2 lines straight up across the heads' ring and the buses, so
+each carries under 3 fF of wiring. vtail runs on met1 above the nfet ring,
+and drvlow on a wide met3 rail over the drivers to the rail devices. The
+bias branch sits to the right of the heads, its nfets in a p-tap ring and
+its pfets, with the tail feed, in an n-tap ring. Above it the rail
+capacitor and the tail diode share a p-tap ring, and the rail clamp sits in
+an n-tap ring on drvlow, its n-well 2 um or more from the VDD wells. IREF
+reaches the bias on a met3 line through the heads, and VCAS leaves the
+heads' cascode gate line on met3.
 
-The manifest (`build/gds/dac16.json`) lists the six rings with their nets
+The manifest (`build/gds/dac16.json`) lists the eight rings with their nets
 and what they enclose, and the segment positions of every unit. The
-sign-off run of 2026-12-20 (`signoff run signoff/dac16.toml`) gave an area
-of 8239.8 um2 (the limit is 20,000 um2), 1011 fF of extracted wiring
-capacitance, clean DRC, LVS and PEX for dac16 and dac16_unit, and both
-layout faults caught.
+sign-off run of 2026-12-21 (`signoff run signoff/dac16.toml`) gave an area
+of 13,711 um2 (the limit is 20,000 um2; 8239.8 um2 with the two inverters),
+1401 fF of extracted wiring capacitance, clean DRC, LVS and PEX for dac16
+and dac16_unit, and both layout faults caught.
 
 | Fault | Patch | Caught by |
 |---|---|---|
@@ -266,7 +300,7 @@ supply line a corner.
 |---|---|---|
 | switch_overlap_v | the least over both edges of max(v(p), v(n)) through the edge window less the settled x + VT, with each edge's own value beside it | 0 V or more at every point |
 | x_dip_v | the settled x less the lowest x through the edge window, larger edge | |
-| off_current_pct | the off switch's drain current in % of the element's current (both switch currents) at each operating point, larger one | 0.01 % or less at 1.2 V |
+| off_current_pct | the off switch's drain current in % of the element's current (both switch currents), the largest of the two operating points and of the transient at the end of each state (1 ns before D0 falls, and the end of the run) | 0.01 % or less at 1.2 V |
 | q_error_schematic_pct | the unit pulse charge error of the worse output, integrated as in the pulse bench | |
 | driver_share_ua | the drivers' share of the supply current with every element toggling | |
 
@@ -297,18 +331,25 @@ run has its own folder under `build/studies/switch_overlap/`, such as
 | 1 | SWITCH OVERLAP MISS | switch_overlap_v is below 0 V or off_current_pct at 1.2 V above 0.01 % somewhere |
 | 2 | SWITCH OVERLAP FAIL | a run could not be run or read (an ngspice error or "Timestep too small" in its log, a missing or garbled file, a point without a figure), or the supply runs disagree |
 
-The run of 2026-12-21 on the present schematic took 355 s with two runs at
-a time and 699 s of CPU time. It missed the overlap aim at all 24 points,
-always at the rising edge of D0. At 1.2 V output the falling edge kept a
-margin of +0.025 V to +0.428 V.
+The off current is read at the end of each state as well as at the
+operating points, because a low gate level that still creeps after an edge
+leaks more than the operating point shows.
 
-| Figure | Worst | Where |
-|---|---|---|
-| switch_overlap_v | -2.228 V | ff, 2.1 V, fast edge |
-| x_dip_v | 0.972 V | sf, 2.1 V, slow edge |
-| off_current_pct at 1.2 V | 2.8e-13 % | ss |
-| q_error_schematic_pct | +0.621 % | sscold, 2.1 V, slow edge |
-| driver_share_ua | 13.341 uA | ffhot |
+The runs of 2026-12-21 on the schematic, four at a time, gave the figures
+below for the driver now in the block and for the two inverters that it
+replaced (`make study-switch-overlap
+NETLIST=tests/cases/switch_overlap_dac16.spice`, a fixed copy of the
+schematic before the change). The design review (D1) gives every point of
+both and of two more candidates.
+
+| Figure | Two inverters | Where | Driver now | Where |
+|---|---|---|---|---|
+| switch_overlap_v, least | -2.228 V | ff, 2.1 V, fast edge | +0.118 V | tt, 2.1 V, slow edge |
+| x_dip_v, greatest | 0.972 V | sf, 2.1 V, slow edge | 0.074 V | ss, 2.1 V, fast edge |
+| off_current_pct at 1.2 V, greatest | 2.8e-13 % | ss | 1.6e-8 % | ss |
+| q_error_schematic_pct, largest | +0.621 % | sscold, 2.1 V, slow edge | -0.375 % | ss, 2.1 V, fast edge |
+| driver_share_ua, greatest | 13.341 uA | ffhot | 10.887 uA | ffhot |
+| driver_share_ua at ff | 12.379 uA | | 9.733 uA | |
 
 `tests/test_switch_overlap.py` checks every figure on synthetic waveforms
 and runs one point (tt, 1.65 V, slow edge) with ngspice on a committed copy
