@@ -17,9 +17,9 @@ TITLE_supply := supply bench: dac16 average VSS current, every element toggling 
 TITLE_pulse := pulse bench: dac16 one-period unit pulse charge at vout, 0.5 ns and 0.1 ns edges
 TITLE_step := step bench: dac16 full-scale settling at vout, 0.5 ns and 0.1 ns edges
 
-.PHONY: all install layouts netlists decks benches signoff size size-check study-cm-sink study-switch-overlap centroid-check ring-check areas floorplan mc pelgrom-check test clean
+.PHONY: all install layouts netlists decks benches signoff size size-check study-cm-sink study-switch-overlap centroid-check ring-check areas floorplan lef mc pelgrom-check datasheet veriloga veriloga-params veriloga-check test clean
 
-all: install layouts netlists decks
+all: install layouts netlists decks lef
 
 install:
 	$(PYTHON) -m pip install --quiet -e .
@@ -44,7 +44,7 @@ benches: $(DECKS)
 	cp $(DECKS) benches/
 
 # Sign off each configuration once; a FAIL stops make.
-signoff: layouts netlists decks
+signoff: layouts netlists decks lef
 	@for config in $(CONFIGS); do \
 	  echo "signoff run signoff/$$config.toml"; \
 	  signoff run signoff/$$config.toml || exit 1; \
@@ -80,6 +80,27 @@ mc: layouts netlists decks
 pelgrom-check:
 	$(PYTHON) -m onetile.checks.pelgrom build/signoff/dac16/spec/values.csv --run build/pelgrom
 
+# Write the DAC datasheet and its plots into doc/ from one sign-off run
+RUN ?= build/signoff/dac16
+datasheet:
+	$(PYTHON) -m onetile.views.datasheet $(RUN) $(if $(DATE),--date $(DATE)) $(if $(COMMIT),--commit $(COMMIT)) \
+	  $(if $(DRAFT),--draft) --out doc/dac16_datasheet.md
+
+# Compile the dac16 Verilog-A model for ngspice
+veriloga: build/osdi/dac16.osdi
+
+build/osdi/dac16.osdi: veriloga/dac16.va
+	mkdir -p build/osdi
+	openvaf veriloga/dac16.va -o $@
+
+# Fit the model's parameters to one sign-off run at tt
+veriloga-params:
+	$(PYTHON) -m onetile.checks.veriloga fit $(RUN) $(if $(DATE),--date $(DATE)) $(if $(COMMIT),--commit $(COMMIT))
+
+# Hold the model to the extracted block at tt
+veriloga-check: build/osdi/dac16.osdi
+	$(PYTHON) -m onetile.checks.veriloga check --run build/veriloga
+
 # Tabulate the primitive areas into the committed page
 areas:
 	$(PYTHON) -m onetile.views.areas --out doc/primitive_areas.md
@@ -87,6 +108,12 @@ areas:
 # Draw the DAC floorplan picture into doc/
 floorplan: build/gds/dac16.gds
 	$(PYTHON) -m onetile.views.floorplan build/gds/dac16.gds dac16 --out doc/dac16_floorplan.png
+
+# LEF abstract of the DAC, for placing it in the modulator
+lef: build/lef/dac16.lef
+
+build/lef/dac16.lef: build/gds/dac16.gds onetile/views/lef.py
+	$(PYTHON) -m onetile.views.lef build/gds/dac16.gds build/gds/dac16.json --out $@
 
 # Size the unit current source from the kit's models
 size:

@@ -21,7 +21,7 @@ VD D 0 {vdd}
 * Every point of a sweep takes 40 to 120 Newton iterations on the extracted
 * netlist, so the outputs are swept in 50 mV steps. Point 9 lies at 1.65 V.
 .control
-save i(voutp) i(voutn)
+save i(voutp) i(voutn) v(outp) v(outn)
 let full_scale = 16 * @iin[dc]
 
 * Sweep OUTP at code 16
@@ -29,6 +29,8 @@ dc voutp 1.2 2.1 0.05
 let outp_current = -i(voutp)
 let outp_change = 100 * (vecmax(outp_current) - vecmin(outp_current)) / outp_current[9]
 let outp_gain = 100 * abs(outp_current[9] / full_scale - 1)
+settype notype outp_current
+write compliance_outp.raw v(outp) outp_current
 
 * Sweep OUTN at code 0
 alter vd dc = 0
@@ -36,6 +38,8 @@ dc voutn 1.2 2.1 0.05
 let outn_current = -i(voutn)
 let outn_change = 100 * (vecmax(outn_current) - vecmin(outn_current)) / outn_current[9]
 let outn_gain = 100 * abs(outn_current[9] / full_scale - 1)
+settype notype outn_current
+write compliance_outn.raw v(outn) outn_current
 
 * Take the worse side
 let fs_change_pct = (dc1.outp_change + outn_change + abs(dc1.outp_change - outn_change)) / 2

@@ -34,27 +34,32 @@ VD15 D15 0 0
 .options klu
 
 * The code is stepped by alter within one run, so that the extracted netlist
-* is parsed once and every op sees the same mismatch draw.
+* is parsed once and every op sees the same mismatch draw. Only codes 0, 1
+* and 16 are solved, because the ratio needs no other.
 .control
 save i(voutp)
 let high = @vdd[dc]
 setplot const
-let sunk = 0 * vector(17)
+let sunk = 0 * vector(3)
 
 * Solve code 0
 op
 let sunk[0] = -i(voutp)
 
-* Raise D0 to D15 in turn
-foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+* Solve code 1, element 0 alone
+alter vd0 dc = $&high
+op
+let sunk[1] = -i(voutp)
+
+* Solve code 16
+foreach bit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vd$bit dc = $&high
-  op
-  let code = $bit + 1
-  let sunk[code] = -i(voutp)
 end
+op
+let sunk[2] = -i(voutp)
 
 * Divide element 0 by the mean
-let unit_ratio = 16 * (sunk[1] - sunk[0]) / (sunk[16] - sunk[0])
+let unit_ratio = 16 * (sunk[1] - sunk[0]) / (sunk[2] - sunk[0])
 echo unit_ratio = $&unit_ratio
 .endc
 

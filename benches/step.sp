@@ -59,6 +59,19 @@ foreach edge slow fast
   end
   reset
   tran 1p 24n 0 10p
+
+  * Leave the waveforms and the settled currents for the datasheet
+  let ip = -i(voutp)
+  let in = -i(voutn)
+  let vdd = high
+  let ip_off = settled[0]
+  let in_off = settled[1]
+  let ip_on = settled[2]
+  let in_on = settled[3]
+  print vdd ip_off ip_on in_off in_on > step_{$edge}.txt
+  settype notype ip in
+  write step_{$edge}.raw time ip in v(d)
+
   meas tran t_rise WHEN v(d)=$&half RISE=1
   meas tran t_fall WHEN v(d)=$&half FALL=1
   let top = t_rise + window

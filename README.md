@@ -203,10 +203,40 @@ The edge time of D matters because a driver whose threshold sits away from
 mid supply turns slow edges into extra pulse length. The pulse and step
 benches will run at the slowest allowed edge as well as at a fast one.
 
+### LEF abstract
+
+You place dac16 with the LEF 5.8 abstract `build/lef/dac16.lef` (MACRO
+dac16, CLASS BLOCK), which `onetile/views/lef.py` writes from the GDS and
+its manifest. `make lef` builds it, and so does `make`. Its SIZE is the
+bounding box of the cell, 157.33 um by 87.15 um. The shapes keep the
+coordinates of the GDS, and ORIGIN 0.960 1.185 moves the lower left corner
+of the cell to 0 0. Each pin is the metal shape under its label in the top
+cell, the pin box of the manifest.
+
+| Pin | Direction | Use | Layer | Edge |
+|---|---|---|---|---|
+| D0 ... D15 | INPUT | SIGNAL | met3 | top, 0.33 um by 1 um at the 7.2 um column pitch |
+| IREF | INPUT | ANALOG | met2 | left, 1 um by 0.28 um |
+| OUTP, OUTN | OUTPUT | ANALOG | met3 | none, the 1 um buses above the heads |
+| VDD | INOUT | POWER | met1 | none, the top side of the driver pfet ring |
+| VSS | INOUT | GROUND | met1 | bottom, 0.18 um in, the lower side of the array ring |
+
+All other li1, met1, met2 and met3 is listed as obstruction, one rectangle
+for each piece. Obstructions on met4 cover the array ring and the heads'
+ring, because the IREF gate line and VCAS there are the block's most
+sensitive nodes, so keep other met4 routes off them. The OUTP and OUTN
+buses are left open on met4, so that you can reach them from above.
+
+`make lef` reads the abstract back and stops when a pin is missing, listed
+twice, off the metal under its label or outside SIZE. Signoff's lef check
+judges the abstract on every sign-off run (`signoff run signoff/dac16.toml
+--only lef` passed it on 2026-12-21).
+
 ### DC benches
 
 Three benches measure the DC rows of the specification on the extracted
-block at tt, ss and ff. Each is an xschem testbench netlisted to a deck
+block at tt, ss and ff, and at sf (3.3 V, 27 C), a corner of the
+project's own in `signoff/dac16.toml` that every row runs at. Each is an xschem testbench netlisted to a deck
 under `benches/`. IREF is a 10 uA source from VDD, and the outputs are held
 by sources at 1.65 V unless a bench sweeps them.
 
@@ -225,6 +255,14 @@ comes from an operating point of one source finger at each corner. It fails
 when a sample lies outside 0.78 to 1.22 times the prediction, and it prints
 the ratio against the 2 / (VGS - VT) form as well.
 
+Two rows of the project's own run at crossings of the specification's
+ranges that the corners do not visit: supply_current_hot (the supply bench
+at ff, 3.6 V and 125 C) and charge_asymmetry_cold (the pulse bench at ss,
+3.0 V, -40 C and 2.1 V output), each against the limit of its row. The
+driver misses the second (1.108 % against 1 %, design review T4), so it
+runs as a stretch row, printed on every run and gating nothing, and
+stands in `signoff/pending` as `miss:dac16:charge_asymmetry_cold`.
+
 The cascode faults halve the cascode L in `design/sizes.json` and rebuild
 the layout, once against the compliance row and once against the gain row.
 `doc/dac16_results.md` gives each row's figure at every corner and what the
@@ -232,8 +270,8 @@ two faults did.
 
 ### Transient benches
 
-Two more benches measure the dynamic rows on the extracted block at tt, ss
-and ff, each at outputs of 1.2 V, 1.65 V and 2.1 V (the deck parameter
+Two more benches measure the dynamic rows on the extracted block at tt,
+ss, ff and sf, each at outputs of 1.2 V, 1.65 V and 2.1 V (the deck parameter
 `vout`). Each one runs twice, with D driven by 0.625 ns ramps (0.5 ns from
 10 % to 90 %, the slowest edge that the port table allows) and by 0.125 ns
 ramps, and prints the worse figure. Every transient runs with a 10 ps
@@ -356,6 +394,145 @@ and runs one point (tt, 1.65 V, slow edge) with ngspice on a committed copy
 of the schematic netlist, because only a real run shows that the decks
 print and write what the study reads.
 
+### Datasheet
+
+`make datasheet` writes `doc/dac16_datasheet.md` and its plots
+(`doc/dac16_pulse.png`, `doc/dac16_step.png`, `doc/dac16_compliance.png`
+and `doc/dac16_mismatch.png`) from one sign-off run with `python3 -m
+onetile.views.datasheet`. The run folder is `RUN` (default
+`build/signoff/dac16`). The prims run, the layout manifest and the
+operating points of `make pelgrom-check` are read from the same build
+folder, so you run `make signoff` and `make pelgrom-check` first. The
+report of a run holds no date or commit, so until the run record
+(`runs/signoff.csv`, which `signoff run --record` writes) gives them you
+must name them, as in `make datasheet DATE=2026-12-21 COMMIT=efc2c1b`. The
+page says where they came from.
+
+The pulse plot and the step plot are taken at ss and 2.1 V with the 0.5 ns
+edge, and the compliance plot at tt, ss and ff. For them the step deck
+writes `step_slow.raw` and `step_fast.raw` (time, ip, in and v(d)) with the
+settled currents in `step_slow.txt` and `step_fast.txt`, and the compliance
+deck writes `compliance_outp.raw` and `compliance_outn.raw`, one sweep
+each. The generator stops, and writes nothing, when a values file, a
+report, a waveform or a mismatch log is missing or unreadable, or when a
+row of the configuration lacks a figure at one of its corners or points. A
+run made before the step and compliance decks kept their waveforms gives a
+draft with `DRAFT=1`, which leaves those two plots out and says so at the
+top of the page.
+
+### Verilog-A model
+
+You simulate the modulator loop with `veriloga/dac16.va`, a behavioural
+model of dac16 that carries the figures the loop depends on. Module dac16
+has the block's ports in the same order.
+
+| Port | Direction | In the model |
+|---|---|---|
+| D0 ... D15 | in | compared with VDD / 2, no load |
+| IREF | in | square-law diode to VSS, whose current every element copies |
+| OUTP, OUTN | out | sink one unit for each D high (OUTP) or low (OUTN), 16 units in all |
+| VDD | supply | sets the threshold of D, no load |
+| VSS | supply | return of IREF, OUTP and OUTN |
+
+Each element follows its D after the edge delay td, measured from the
+crossing of VDD / 2, and then settles with the first-order time constant
+tau, through two internal nodes of its own. The falling edge of D is
+delayed by qdiff / (2 inom) more than td and the rising edge by as much
+less, so one unit pulse on either output carries qdiff more than inom times
+its length. An element sinks I(IREF) + gout (V(OUT) - vmatch), so the full
+scale changes with the output voltage as the block's does and equals 16 x
+IREF at vmatch. An off output sinks nothing, where the block's sinks tens
+of pA.
+
+| Parameter | Unit | Default (tt) | Meaning | Fitted from |
+|---|---|---|---|---|
+| td | s | 0.226749n | edge delay, the mean of both edges | area delay of the unit pulse, less tau |
+| tau | s | 0.590778n | settling time constant | settling at 1.65 V, less the delay of the later edge |
+| qdiff | C | 0.480314f | charge of one unit pulse over inom times its length | charge_asymmetry at 1.65 V, with its sign |
+| gout | S | 4.42746n | output conductance of one element | fs_compliance, spread over 16 elements and 0.9 V |
+| vmatch | V | 1.31819 | output voltage at which an element sinks exactly I(IREF) | fs_gain, with its sign |
+| vref | V | 1.46911 | V(IREF) at inom | V(IREF) of the step run at 1.65 V |
+| vov | V | 0.69 | overdrive of the IREF diode | 2 / (gm/Id) of the sizing run at tt (2.89 /V) |
+| inom | A | 10u | nominal unit current | the port table |
+
+The defaults are those of `veriloga/dac16_tt.params`, which `make
+veriloga-params RUN=FOLDER` writes from the output folder of a dac16
+sign-off run (`python3 -m onetile.checks.veriloga fit FOLDER`). The fit
+reads fs_compliance, fs_gain, settling and charge_asymmetry at tt from
+`spec/values.csv`, the last two at 1.65 V. The signs of the two DC figures
+come from the code 0 OUTN current in the initial transient solution of each
+step run's log, and the sign of the pulse error from the pulse run's log.
+The area delay is the mean, over OUTP, OUTN and both edges of the 0.5 ns
+pulse at 1.65 V (`pulse_slow.raw`), of the charge still missing after D0
+crosses VDD / 2 less the charge moved before it, over the unit current. A
+delay td followed by a time constant tau gives an area delay of td + tau
+and a 1 % settling time of td + 4.6 tau, so the two figures fix both. The
+fit fails when they leave either edge without a positive delay. The file
+names its run, the run's date and commit and every figure it used. The date
+and commit are taken from `DATE=` and `COMMIT=` where you give them, then
+from the run record, and otherwise from the date of `values.csv` and the
+commit of the checkout that holds the run, which must have no changed
+files. The present file comes from the sign-off run of 2026-12-21 on commit
+efc2c1b, with an area delay of 0.818 ns and a settling time of 2.971 ns.
+Copy new fitted values into the defaults of the model as well, because a
+test holds the two to each other.
+
+`make veriloga` compiles the model with OpenVAF into
+`build/osdi/dac16.osdi`. ngspice must load it before it reads the circuit,
+with `pre_osdi` in the deck's `.control` block. The parameter file holds
+the model card `dac16_tt`, and the instance name must begin with N.
+
+    .include veriloga/dac16_tt.params
+    N1 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 IREF OUTP OUTN VDD VSS dac16_tt
+    .control
+    pre_osdi build/osdi/dac16.osdi
+    ...
+    .endc
+
+Note that ngspice-45 knows no `pre_osdi` command in `.spiceinit`, where
+`osdi build/osdi/dac16.osdi` does the same. The check loads the model that
+way, so that the model and the block run in the same deck.
+
+`make veriloga-check` (`python3 -m onetile.checks.veriloga check`, run in
+CI) runs the model and the extracted block in the same decks at tt (3.3 V,
+27 C, the kit's tt models), one ngspice run with one thread at a time, each
+in its own folder under `build/veriloga/`. The model runs as a subcircuit
+dac16 that includes the parameter file. The block is
+`build/signoff/dac16/netlists/dac16.spice` where a sign-off run left it,
+and otherwise `build/extracted/dac16.spice`, which `signoff extract
+signoff/dac16.toml dac16` writes. The check prints which it took.
+
+| Runs | Deck | Compared |
+|---|---|---|
+| dc_block, dc_model | operating points at codes 0, 1, 8 and 16, both outputs at 1.2 V, 1.65 V and 2.1 V | OUTP and OUTN currents, within 1 % of the block's current or of the 10 uA unit, whichever is larger |
+| step_block_V, step_model_V for V of 1.2, 1.65 and 2.1 | `benches/step.sp` with the corner and the output put in | t_settle_ns, within 25 % of the block's |
+
+The floor of 1 % of the unit current is needed because an off output of the
+block carries tens of pA against none in the model (design review T6). The
+check prints every comparison and ends with `VERILOGA PASS` (exit 0) or
+`VERILOGA FAIL` (exit 1). A missing OSDI file, parameter file or netlist,
+an ngspice error, and a missing or unreadable figure fail it.
+`tests/test_veriloga.py` holds each bound just inside and just past its
+limit in both directions, runs the fit on figures of its own and checks by
+hand the OUTP current of the model at code 8 and 1.65 V.
+
+The check of 2026-12-21 passed all 27 comparisons. It ran on the netlist
+that `signoff extract` wrote, which was byte for byte the netlist of the
+sign-off run that the parameters come from. The full-scale
+current of the model lies within 18 nA of the block's at every output, and
+an off output of the block carries 19 pA to 34 pA. The settling times are
+given below.
+
+| Output | Block | Model | Share of the 25 % bound |
+|---|---|---|---|
+| 1.2 V | 3.089 ns | 2.974 ns | 0.148 |
+| 1.65 V | 2.971 ns | 2.974 ns | 0.003 |
+| 2.1 V | 2.873 ns | 2.974 ns | 0.141 |
+
+The check took 957 s and 956 s of CPU time on a machine of eight cores.
+Each step run on the block took 273 s to 307 s, the DC run on the block
+55 s and each run on the model 6 s or 7 s.
+
 ## Setting up
 
 Two commands do all of the set-up on a fresh machine:
@@ -370,11 +547,15 @@ Two commands do all of the set-up on a fresh machine:
 | `make study-cm-sink` | runs the common-mode sink study of 16 elements into a bare integrator |
 | `make study-switch-overlap` | runs the switch overlap study of element 0 on the DAC schematic, or on a candidate driver given as `SLICE=` |
 | `make floorplan` | draws `doc/dac16_floorplan.png` from the DAC's GDS |
+| `make datasheet` | writes `doc/dac16_datasheet.md` and its plots from the sign-off run in `RUN` (default `build/signoff/dac16`) |
 | `make mc SAMPLES=N` | runs the element row with N samples at each corner, outside CI |
 | `make pelgrom-check` | compares the sampled element sigma of the last sign-off run with the Pelgrom prediction |
+| `make veriloga` | compiles the dac16 Verilog-A model into `build/osdi/dac16.osdi` |
+| `make veriloga-params RUN=FOLDER` | fits the model's parameters to a dac16 sign-off run and writes `veriloga/dac16_tt.params` |
+| `make veriloga-check` | compares the model with the extracted block at tt |
 | `make centroid-check` | checks from the GDS that every unit of each common-centroid array has its centroid at the array centre |
 | `make areas` | draws a few sizes of each primitive and writes `doc/primitive_areas.md` |
-| `.ci/run` | checks the tools, runs `make test`, `make`, `make centroid-check`, `make size-check`, `make signoff` and `make pelgrom-check`, and prints `signoff/pending` |
+| `.ci/run` | checks the tools, runs `make test`, `make`, `make centroid-check`, `make size-check`, `make signoff`, `make pelgrom-check` and `make veriloga-check`, and prints `signoff/pending` |
 
 The project needs the sign-off command `signoff`, which is installed on the
 machine and not part of this repository. `make signoff` runs it. Only a run
@@ -383,7 +564,7 @@ everything that failed is on the list of open items, `signoff/pending`,
 which CI prints.
 
 The tools used are KLayout (its Python module `klayout.db`, from PyPI),
-xschem, ngspice, Magic and netgen, with OpenVAF to come for the Verilog-A
+xschem, ngspice, Magic, netgen and OpenVAF, which compiles the Verilog-A
 model. They must be on PATH with the sky130A PDK under `$PDK_ROOT`. Every
 named package is served, so nothing is replaced by another.
 
@@ -396,14 +577,15 @@ named package is served, so nothing is replaced by another.
 | `onetile/route.py` | straps, cuts, via stacks and pin labels |
 | `onetile/blocks/` | `dac16`, `dac16_unit` and the prims test cells, each with its hand-written list of required rings (`*.rings.toml`) |
 | `onetile/sizing/` | the Pelgrom sizing tool behind `make size` |
-| `onetile/checks/` | the schematic sizes check, the centroid check, the guard ring check, the Monte Carlo against Pelgrom check and the pulse charge check |
-| `onetile/views/` | the primitive area table behind `make areas` and the floorplan picture |
+| `onetile/checks/` | the schematic sizes check, the centroid check, the guard ring check, the Monte Carlo against Pelgrom check, the pulse charge check, and the fit and check of the Verilog-A model |
+| `onetile/views/` | the primitive area table behind `make areas`, the floorplan picture and the datasheet behind `make datasheet` |
 | `onetile/build.py` | writes `build/gds/CELL.gds` and its manifest `CELL.json` |
 | `design/sizing.toml` | the sizing grid, bounds and fixed sizes |
 | `design/sizes.json` | device sizes for layouts and schematics, written by `make size` |
 | `benches/studies/` | study decks that are not part of sign-off |
 | `xschem/` | schematics, symbols, testbenches and `netlist.sh` |
 | `benches/` | ngspice decks netlisted from the testbenches, and `mirror_op.py` |
+| `veriloga/` | the dac16 Verilog-A model and its fitted parameters at tt |
 | `signoff/` | configurations, the locked limits, and `pending` |
 | `doc/design_review.rst` | findings against the design and what covers each |
 | `doc/primitive_areas.md` | the area of a few sizes of each primitive, written by `make areas` |
