@@ -631,3 +631,18 @@ sign-off run of the drawn driver.
        scratch runs and are not kept in the repository.
      - Still open, listed; the row runs as a stretch row
      - ``miss:dac16:charge_asymmetry_cold``
+   * - T6
+     - A relative bound on an off output. The check of the Verilog-A model
+       compares the OUTP and OUTN currents of the model and the extracted
+       block at codes 0 and 16, where one output is off. The block's off
+       output carries tens of pA (19 pA to 34 pA at tt) and the model's
+       none, so a bound relative to the block reads the difference as
+       100 %, and one relative to the model divides by zero.
+     - Every DC current is held to 1 % of the larger of the block's
+       current and the unit current (10 uA), so an off output may differ
+       by 100 nA. ``test_off_output_against_zero`` in
+       ``tests/test_veriloga.py`` passes 35 pA against zero and fails
+       101 nA of difference. In the check of 2026-12-21 (``make
+       veriloga-check``) the largest off-output difference was 34 pA.
+     - Covered by the check
+     - none

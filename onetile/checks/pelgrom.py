@@ -2,7 +2,6 @@
 
 import argparse
 import csv
-import io
 import json
 import math
 import re
@@ -13,6 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from onetile import tech
+from onetile.checks.values import value_lines
 from onetile.sizing import operating_point
 from onetile.sizing.__main__ import corners as limit_corners
 from onetile.sizing.models import NUMBER, SizingError, mismatch_constant
@@ -26,7 +26,6 @@ ROW = "element_sigma"
 BENCH = "mismatch"
 FIGURE = "unit_ratio"
 STATISTIC = "sigma/mean"
-HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = ("layout", "schematic")
 LOW, HIGH = 0.78, 1.22
 
@@ -134,19 +133,11 @@ def read_values(path, corners, samples, row=ROW):
         text = Path(path).read_text()
     except OSError as error:
         raise CheckError(f"cannot read {path}: {error}") from None
-    try:
-        lines = list(csv.reader(io.StringIO(text), strict=True))
-    except csv.Error as error:
-        raise CheckError(f"{path}: {error}") from None
-    if not lines or lines[0] != HEADER:
-        raise CheckError(f"{path}: the first line is not {','.join(HEADER)}")
 
     # Read every line of the row
     where = re.compile(rf"\s*(\w+)\s*,\s*{re.escape(STATISTIC)} of (\d+) samples\s*")
     found = {}
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(HEADER):
-            raise CheckError(f"{path}:{number}: {len(fields)} fields, not {len(HEADER)}")
+    for number, fields in value_lines(text, path, CheckError):
         if fields[0] != row:
             continue
         _, place, value, unit, netlist = fields

@@ -1,7 +1,6 @@
 # DAC datasheet
 
 import argparse
-import csv
 import io
 import itertools
 import json
@@ -20,6 +19,7 @@ from matplotlib.ticker import MaxNLocator
 from onetile.checks import pelgrom
 from onetile.checks.pulse_charge import CheckError as WaveformError
 from onetile.checks.pulse_charge import crossings, read_figures, read_raw
+from onetile.checks.values import csv_lines, value_lines
 from onetile.sizing.models import SizingError, mismatch_constant
 from onetile.sizing.operating_point import parse as parse_operating_point
 
@@ -31,7 +31,6 @@ PENDING = Path("signoff/pending")
 SIZES = Path("design/sizes.json")
 OUT = Path("doc/dac16_datasheet.md")
 MODULE = "onetile.views.datasheet"
-HEADER = ["row", "where", "value", "unit", "netlist"]
 RECORD_HEADER = ["name", "figure", "value"]
 REPORT_KEYS = ("name", "verdict", "figures", "checks")
 SETTLED = ("vdd", "ip_off", "ip_on", "in_off", "in_on")
@@ -252,19 +251,10 @@ def place(row, where, line):
 def read_values(path, rows):
     """Figures of every row, keyed by corner and point, each one checked against the configuration."""
     text = read_text(path, "values.csv")
-    try:
-        lines = list(csv.reader(io.StringIO(text), strict=True))
-    except csv.Error as error:
-        raise DatasheetError(f"{path}: {error}") from None
-    if not lines or lines[0] != HEADER:
-        raise DatasheetError(f"{path}: the first line is not {','.join(HEADER)}")
-
     known = {row.name: row for row in rows}
     values = {row.name: {} for row in rows}
-    for index, fields in enumerate(lines[1:], start=2):
+    for index, fields in value_lines(text, path, DatasheetError):
         line = f"{path}:{index}"
-        if len(fields) != len(HEADER):
-            raise DatasheetError(f"{line}: {len(fields)} fields, not {len(HEADER)}")
         name, where, text, unit, netlist = fields
         if name not in known:
             raise DatasheetError(f"{line}: row {name!r} is not in the configuration")
@@ -318,14 +308,8 @@ def read_report(path, name):
 def read_record(path, name):
     """Date and commit of the run from the run record, where it holds them."""
     text = read_text(path, "run record")
-    try:
-        lines = list(csv.reader(io.StringIO(text), strict=True))
-    except csv.Error as error:
-        raise DatasheetError(f"{path}: {error}") from None
-    if not lines or lines[0] != RECORD_HEADER:
-        raise DatasheetError(f"{path}: the first line is not {','.join(RECORD_HEADER)}")
     found = {}
-    for fields in lines[1:]:
+    for _, fields in csv_lines(text, path, DatasheetError, RECORD_HEADER):
         if len(fields) == 3 and fields[0] == name and fields[1] in ("date", "commit"):
             found[fields[1]] = fields[2]
     return found.get("date"), found.get("commit")

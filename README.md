@@ -495,12 +495,16 @@ way, so that the model and the block run in the same deck.
 
 `make veriloga-check` (`python3 -m onetile.checks.veriloga check`, run in
 CI) runs the model and the extracted block in the same decks at tt (3.3 V,
-27 C, the kit's tt models), one ngspice run with one thread at a time, each
-in its own folder under `build/veriloga/`. The model runs as a subcircuit
+27 C, the kit's tt models), up to eight ngspice runs side by side (`-j`),
+each with one thread and in its own folder under `build/veriloga/`. The model runs as a subcircuit
 dac16 that includes the parameter file. The block is
 `build/signoff/dac16/netlists/dac16.spice` where a sign-off run left it,
 and otherwise `build/extracted/dac16.spice`, which `signoff extract
-signoff/dac16.toml dac16` writes. The check prints which it took.
+signoff/dac16.toml dac16` writes. The check prints which it took. Where
+the sign-off run left its step runs at tt (`spec/step/tt_vout_*`), which
+ran the same step deck on the same netlist, the check reads the block's
+settling from them and runs the step deck on the model only. Otherwise it
+runs the block's steps too.
 
 | Runs | Deck | Compared |
 |---|---|---|
@@ -529,9 +533,10 @@ given below.
 | 1.65 V | 2.971 ns | 2.974 ns | 0.003 |
 | 2.1 V | 2.873 ns | 2.974 ns | 0.141 |
 
-The check took 957 s and 956 s of CPU time on a machine of eight cores.
-Each step run on the block took 273 s to 307 s, the DC run on the block
-55 s and each run on the model 6 s or 7 s.
+Run one at a time with the block's own step runs, the check took 957 s
+and 956 s of CPU time on a machine of eight cores. Each step run on the
+block took 273 s to 307 s, the DC run on the block 55 s and each run on the
+model 6 s or 7 s. CI TIME OF VERILOGA
 
 ## Setting up
 

@@ -9,7 +9,10 @@ specification, and at sf (3.3 V, 27 C), a corner of the project's own that
 every row runs at. The element sigma is the sigma/mean of 40 fixed-seed
 mismatch samples at tt, ss and ff. The transient rows run at outputs of
 1.2 V, 1.65 V and 2.1 V, and the table gives each corner's worst output in
-parentheses.
+parentheses. The recorded run of the same day on commit bee1e21 (`signoff
+run signoff/dac16.toml --record`, whose mismatch bench solves only codes 0,
+1 and 16 and whose step and compliance decks keep their waveforms) wrote
+the same values.csv, line for line, and is the run behind the datasheet.
 
 | Row | Limit | tt | ss | ff | sf | Worst | Status |
 |---|---|---|---|---|---|---|---|
