@@ -16,7 +16,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 from matplotlib.ticker import MaxNLocator
 
-from onetile.checks import pelgrom
+from onetile.checks import pelgrom, veriloga
 from onetile.checks.pulse_charge import CheckError as WaveformError
 from onetile.checks.pulse_charge import crossings, read_figures, read_raw
 from onetile.checks.values import csv_lines, value_lines
@@ -28,6 +28,7 @@ matplotlib.use("Agg")
 
 CONFIG = Path("signoff/dac16.toml")
 PENDING = Path("signoff/pending")
+MODEL_PARAMS = Path("veriloga/dac16_tt.params")
 SIZES = Path("design/sizes.json")
 OUT = Path("doc/dac16_datasheet.md")
 MODULE = "onetile.views.datasheet"
@@ -76,6 +77,17 @@ DESIGN = (
     " of D (make-before-break). The 16 sources and the reference replica, which is fed by IREF, form"
     " one common-centroid array, and a bias branch sets the cascode gate VCAS inside the block. The"
     " thermometer code D0 to D15 comes from a retiming stage outside the DAC."
+)
+
+MODEL_PARAMETERS = (
+    ("td", "s", 1e9, "ns", "edge delay, the mean of both edges"),
+    ("tau", "s", 1e9, "ns", "first-order settling time constant"),
+    ("qdiff", "C", 1e15, "fC", "charge of one unit pulse over inom times its length"),
+    ("gout", "S", 1e9, "nS", "output conductance of one element"),
+    ("vmatch", "V", 1, "V", "output voltage at which an element sinks exactly I(IREF)"),
+    ("vref", "V", 1, "V", "V(IREF) at inom"),
+    ("vov", "V", 1, "V", "overdrive of the IREF diode"),
+    ("inom", "A", 1e6, "uA", "nominal unit current"),
 )
 
 INTEGRATOR = (
@@ -798,8 +810,22 @@ def caption(run, index, text, folders):
             f"bench runs {where}.")
 
 
+def model_lines(path):
+    """Parameters of the Verilog-A model from its parameter file, one line each."""
+    try:
+        parameters = veriloga.read_params(read_text(path, "model parameter file"), path)
+    except veriloga.CheckError as error:
+        raise DatasheetError(str(error)) from None
+    lines = []
+    for name, _, scale, unit, meaning in MODEL_PARAMETERS:
+        if name not in parameters:
+            raise DatasheetError(f"{path}: no parameter {name}")
+        lines.append((name, f"{parameters[name] * scale:.4g} {unit}", meaning))
+    return table(("Parameter", "Value at tt", "Meaning"), lines)
+
+
 def page(run, inputs, plots, missing, draft):
-    manifest, prims, pelgrom_result, pending, floorplan = inputs
+    manifest, prims, pelgrom_result, pending, floorplan, model = inputs
     results, samples, constant, source, count = pelgrom_result
     block, areas = area_lines(manifest, run)
     charge = next((row for row in run.rows if row.name == "charge_asymmetry"), None)
@@ -874,6 +900,17 @@ def page(run, inputs, plots, missing, draft):
               "You must hold the outputs and feed the block as follows. Every row of the specification"
               " assumes these conditions.", ""]
     lines += table(("Condition", "Requirement"), INTEGRATOR) + [""]
+    lines += ["## Behavioural model", "",
+              "You simulate the modulator loop with `veriloga/dac16.va`, a Verilog-A model of dac16 with the"
+              " block's ports in the same order. `make veriloga` compiles it with OpenVAF into"
+              " `build/osdi/dac16.osdi`, which you load in the deck's control block with `pre_osdi"
+              " build/osdi/dac16.osdi`, after `.include veriloga/dac16_tt.params`, as an instance whose name"
+              " begins with N on the model card dac16_tt. `make veriloga-check` holds the model to the"
+              " extracted block at tt on every CI run: the DC currents at codes 0, 1, 8 and 16 at 1.2 V,"
+              " 1.65 V and 2.1 V within 1 % of the block's current or of the unit current, whichever is"
+              " larger, and the settling time within 25 %. The parameters below are fitted to a sign-off run"
+              " at tt, named in the parameter file.", ""]
+    lines += model + [""]
     lines += ["## Open items", "", "These items of the open items list concern the block.", ""]
     lines += pending + [""]
     return "\n".join(lines)
@@ -920,7 +957,9 @@ def build(args):
     results, _, _, _, count = pelgrom_result
     plots["mismatch"] = (f"{run.name}_mismatch.png", mismatch_plot(run, results, count),
                          [folder / "spec" / pelgrom.BENCH])
-    text = page(run, (manifest, prims, pelgrom_result, pending, floorplan_path.name), plots, missing, args.draft)
+    model = model_lines(Path(args.model_params))
+    text = page(run, (manifest, prims, pelgrom_result, pending, floorplan_path.name, model), plots, missing,
+                args.draft)
 
     out.parent.mkdir(parents=True, exist_ok=True)
     for name, data, _ in plots.values():
@@ -936,6 +975,7 @@ def main(argv=None):
     parser.add_argument("run", nargs="?", default="build/signoff/dac16", help="the run folder of signoff")
     parser.add_argument("--config", default=str(CONFIG))
     parser.add_argument("--pending", default=str(PENDING))
+    parser.add_argument("--model-params", default=str(MODEL_PARAMS), help="parameter file of the Verilog-A model")
     parser.add_argument("--sizes", default=str(SIZES))
     parser.add_argument("--manifest", help="layout manifest (default BUILD/gds/NAME.json beside the run)")
     parser.add_argument("--prims", help="run folder of the prims configuration (default beside the run)")

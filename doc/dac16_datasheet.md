@@ -125,6 +125,21 @@ You must hold the outputs and feed the block as follows. Every row of the specif
 | Data edges | rise and fall time of D, 10 % to 90 %, of 0.5 ns or less |
 | Clock | D retimed at 50 MHz, one code a clock period |
 
+## Behavioural model
+
+You simulate the modulator loop with `veriloga/dac16.va`, a Verilog-A model of dac16 with the block's ports in the same order. `make veriloga` compiles it with OpenVAF into `build/osdi/dac16.osdi`, which you load in the deck's control block with `pre_osdi build/osdi/dac16.osdi`, after `.include veriloga/dac16_tt.params`, as an instance whose name begins with N on the model card dac16_tt. `make veriloga-check` holds the model to the extracted block at tt on every CI run: the DC currents at codes 0, 1, 8 and 16 at 1.2 V, 1.65 V and 2.1 V within 1 % of the block's current or of the unit current, whichever is larger, and the settling time within 25 %. The parameters below are fitted to a sign-off run at tt, named in the parameter file.
+
+| Parameter | Value at tt | Meaning |
+|---|---|---|
+| td | 0.2267 ns | edge delay, the mean of both edges |
+| tau | 0.5908 ns | first-order settling time constant |
+| qdiff | 0.4803 fC | charge of one unit pulse over inom times its length |
+| gout | 4.427 nS | output conductance of one element |
+| vmatch | 1.318 V | output voltage at which an element sinks exactly I(IREF) |
+| vref | 1.469 V | V(IREF) at inom |
+| vov | 0.69 V | overdrive of the IREF diode |
+| inom | 10 uA | nominal unit current |
+
 ## Open items
 
 These items of the open items list concern the block.
