@@ -115,13 +115,14 @@ lef: build/lef/dac16.lef
 build/lef/dac16.lef: build/gds/dac16.gds onetile/views/lef.py
 	$(PYTHON) -m onetile.views.lef build/gds/dac16.gds build/gds/dac16.json --out $@
 
-# Size the unit current source from the kit's models
+# Size the unit current source from the kit's models, one ngspice thread a run
+SIZE_JOBS ?= 8
 size:
-	$(PYTHON) -m onetile.sizing --out design/sizes.json --run build/size
+	$(PYTHON) -m onetile.sizing --out design/sizes.json --run build/size --jobs $(SIZE_JOBS)
 
 # Size again into build/ and compare with the committed file
 size-check:
-	$(PYTHON) -m onetile.sizing --out build/size/sizes.json --run build/size
+	$(PYTHON) -m onetile.sizing --out build/size/sizes.json --run build/size --jobs $(SIZE_JOBS)
 	diff -u design/sizes.json build/size/sizes.json
 
 # Common-mode sink study of the DAC into a bare integrator

@@ -403,10 +403,12 @@ onetile.views.datasheet`. The run folder is `RUN` (default
 `build/signoff/dac16`). The prims run, the layout manifest and the
 operating points of `make pelgrom-check` are read from the same build
 folder, so you run `make signoff` and `make pelgrom-check` first. The
-report of a run holds no date or commit, so until the run record
-(`runs/signoff.csv`, which `signoff run --record` writes) gives them you
-must name them, as in `make datasheet DATE=2026-12-21 COMMIT=efc2c1b`. The
-page says where they came from.
+report of a run holds no date or commit, and `signoff run
+signoff/dac16.toml --record` of 2026-12-21 wrote no run record
+(`runs/signoff.csv`) for this analog configuration, so you must name them,
+as in `make datasheet DATE=2026-12-21 COMMIT=bee1e21`. The page says where
+they came from. The committed page comes from that recorded run, on a clean
+clone of bee1e21, with `RUN` set to its folder.
 
 The pulse plot and the step plot are taken at ss and 2.1 V with the 0.5 ns
 edge, and the compliance plot at tt, ss and ff. For them the step deck
@@ -536,7 +538,8 @@ given below.
 Run one at a time with the block's own step runs, the check took 957 s
 and 956 s of CPU time on a machine of eight cores. Each step run on the
 block took 273 s to 307 s, the DC run on the block 55 s and each run on the
-model 6 s or 7 s. CI TIME OF VERILOGA
+model 6 s or 7 s. In the CI run of commit a3cba2f, which read the block's
+settling from the sign-off run, it took 73 s.
 
 ## Setting up
 
@@ -801,27 +804,38 @@ manifest.
 
 ## CI time
 
-Measured by one `.ci/run` of 2026-12-21 on a clean clone with an empty
-HOME, on a machine of eight cores with nothing else running.
+Measured by one `.ci/run` of 2026-12-21 on a clean clone of commit a3cba2f
+with an empty HOME, on a machine of eight cores with nothing else running.
 
 | Step | Time |
 |---|---|
 | tools and install | 3 s |
-| `make test` | 67 s |
-| `make` | 14 s |
-| `make centroid-check` | 1 s |
+| `make test` | 108 s |
+| `make` | 19 s |
+| `make centroid-check` | 2 s |
 | `make ring-check` | 5 s |
-| `make size-check` | 119 s |
-| `make signoff` (dac16 and prims) | 1732 s |
-| `make pelgrom-check` | 23 s |
-| whole `.ci/run` | 1964 s |
+| `make size-check` | 136 s |
+| `make signoff` (dac16 and prims) | 2890 s |
+| `make pelgrom-check` | 24 s |
+| `make veriloga-check` | 73 s |
+| whole `.ci/run` | 3260 s |
 
 Most of the sign-off time goes to the dac16 rows on the extracted block. In
-that run the spec group of dac16 took 1474 s and its faults 237 s. Each
-pulse run (one corner and output, both edges) takes about 250 s of one core
-and each step run about 180 s, so the 18 transient runs add about 3900 s of
-CPU time. The element row runs 120 mismatch samples of 17 operating points,
-and the supply row a 480 ns transient at each corner. A whole dac16 sign-off
-run on the same machine (`time signoff run signoff/dac16.toml`, 2026-12-21)
-took 21 minutes and 125 minutes of CPU time. Held to two cores, dac16 alone
-would need at least 62 minutes, over the 60-minute limit of CI.
+that run the spec group of dac16 took 2220 s and its faults 649 s. The rows
+run at tt, ss, ff and the project's corner sf, and at two crossings. Each
+pulse run (one corner and output, both edges) takes about 490 s of one core
+and each step run about 315 s, so the 25 transient runs of those two
+benches take about 10,000 s of CPU time, and each supply run, a 480 ns
+transient, about 630 s. The element row runs 120 mismatch samples of three
+operating points each (codes 0, 1 and 16), about 23 s each.
+
+The CI run before it, on commit efc2c1b, took 3919 s, over the 60-minute
+limit, with 3040 s of dac16 spec. Its mismatch bench solved all 17 codes
+of each sample, about 75 s a sample, where the element row needs only
+three. `make size-check` now runs eight sizing runs at a time
+(`SIZE_JOBS`, default 8); run alone after that CI run it took 77 s and
+wrote the same sizes.
+
+`make veriloga-check` took 73 s because it reads the block's settling from
+the sign-off run's step runs at tt and runs the DC deck on the block (72 s)
+beside the model's runs.
