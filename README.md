@@ -804,24 +804,25 @@ manifest.
 
 ## CI time
 
-Measured by one `.ci/run` of 2026-12-21 on a clean clone of commit a3cba2f
+Measured by one `.ci/run` of 2026-12-21 on a clean clone of commit 52d3d91
 with an empty HOME, on a machine of eight cores with nothing else running.
 
 | Step | Time |
 |---|---|
 | tools and install | 3 s |
-| `make test` | 108 s |
-| `make` | 19 s |
-| `make centroid-check` | 2 s |
+| `make test` | 106 s |
+| `make` | 18 s |
+| `make centroid-check` | 1 s |
 | `make ring-check` | 5 s |
-| `make size-check` | 136 s |
-| `make signoff` (dac16 and prims) | 2890 s |
+| `make size-check` | 83 s |
+| `make signoff` (dac16 and prims) | 2697 s |
 | `make pelgrom-check` | 24 s |
-| `make veriloga-check` | 73 s |
-| whole `.ci/run` | 3260 s |
+| `make veriloga-check` | 70 s |
+| whole `.ci/run` | 3007 s |
 
 Most of the sign-off time goes to the dac16 rows on the extracted block. In
-that run the spec group of dac16 took 2220 s and its faults 649 s. The rows
+that run the spec group of dac16 took 2016 s and its faults 658 s (2220 s
+and 649 s in the run of a3cba2f the same day, which took 3260 s in all). The rows
 run at tt, ss, ff and the project's corner sf, and at two crossings. Each
 pulse run (one corner and output, both edges) takes about 490 s of one core
 and each step run about 315 s, so the 25 transient runs of those two
@@ -832,10 +833,10 @@ operating points each (codes 0, 1 and 16), about 23 s each.
 The CI run before it, on commit efc2c1b, took 3919 s, over the 60-minute
 limit, with 3040 s of dac16 spec. Its mismatch bench solved all 17 codes
 of each sample, about 75 s a sample, where the element row needs only
-three. `make size-check` now runs eight sizing runs at a time
-(`SIZE_JOBS`, default 8); run alone after that CI run it took 77 s and
-wrote the same sizes.
+three. `make size-check` runs eight sizing runs at a time (`SIZE_JOBS`,
+default 8), and wrote the same sizes as with two (136 s in the run of
+a3cba2f).
 
-`make veriloga-check` took 73 s because it reads the block's settling from
-the sign-off run's step runs at tt and runs the DC deck on the block (72 s)
+`make veriloga-check` took 70 s because it reads the block's settling from
+the sign-off run's step runs at tt and runs the DC deck on the block (68 s)
 beside the model's runs.
