@@ -830,7 +830,7 @@ benches take about 10,000 s of CPU time, and each supply run, a 480 ns
 transient, about 630 s. The element row runs 120 mismatch samples of three
 operating points each (codes 0, 1 and 16), about 23 s each.
 
-The CI run before it, on commit efc2c1b, took 3919 s, over the 60-minute
+An earlier CI run, on commit efc2c1b, took 3919 s, over the 60-minute
 limit, with 3040 s of dac16 spec. Its mismatch bench solved all 17 codes
 of each sample, about 75 s a sample, where the element row needs only
 three. `make size-check` runs eight sizing runs at a time (`SIZE_JOBS`,
