@@ -2,6 +2,7 @@
 
 import csv
 import io
+from pathlib import Path
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
 
@@ -24,3 +25,9 @@ def value_lines(text, path, error):
         if len(fields) != len(HEADER):
             raise error(f"{path}:{number}: {len(fields)} fields, not {len(HEADER)}")
     return lines
+
+
+def run_label(folder):
+    """A sign-off run folder as its path inside the checkout that made it (build/signoff/NAME)."""
+    folder = Path(folder).resolve()
+    return folder.relative_to(folder.parents[2]).as_posix() if len(folder.parents) > 2 else folder.name
