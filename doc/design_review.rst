@@ -618,7 +618,8 @@ channel, and T7 from the sign-off run of the drawn driver.
        does not feel), and leak makes the pad side of its 100 ohm sense
        resistor node 0 and sweeps every other source below it, where the
        error carries no current. In the sign-off run of 2026-12-21 at
-       fee676d the leakage row read 15.49 nA at worst (ss).
+       fee676d the leakage row read 15.49 nA at ss, the largest of its three
+       corners.
      - Covered by the cin, ron and leak benches
      - none
    * - T5
@@ -686,3 +687,10 @@ channel, and T7 from the sign-off run of the drawn driver.
        scratch runs and are not kept in the repository.
      - Still open, listed; the row runs as a stretch row
      - ``miss:dac16:charge_asymmetry_cold``
+   * - T8
+     - Pad rows at crossings of the supply and temperature ranges that
+       the three corners skip.
+     - The extracted ainpad fails mux_ron (stretch) at ss, 3.0 V, -40 C
+       and input_leakage at ff, 3.6 V, 125 C.
+     - Still open, listed
+     - ``unbuilt:study:corner_crossings``

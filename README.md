@@ -558,7 +558,7 @@ sit in their own thin-oxide tap rings, which
 |---|---|---|---|
 | PAD | in | met5, over the pad opening | bond pad |
 | IN_PROTECTED | out | met3, right edge | pad signal after the series resistor and the secondary pair |
-| VDD | supply | met4 rail, top | 3.3 V nominal, the primary and secondary pd2nw cathodes |
+| VDD | supply | met4 rail, top | 3.3 V nominal (3.0 V to 3.6 V), the primary and secondary pd2nw cathodes |
 | VSS | supply | met4 rail, bottom | ground, the pw2nd anodes and the resistor's body |
 
 | Part | Device | Size |
@@ -579,14 +579,15 @@ not contain. You must place the channel in a pad ring that has one. Without
 it the pw2nd clamp conducts only at its breakdown near 11.7 V, and the gate
 behind the resistor sees more than its 5.5 V rating.
 
-The leakage row (20 nA at every corner) sets the pd2nw clamps, and the zap
-the pw2nd. At ss and 125 C the kit's pd2nw card leaks 0.049 nA per um of
-perimeter at 3 V, almost all of it through the perimeter, and the pw2nd about
-0.018 nA per um, area included (a 400 um pd2nw read 19.4 nA and a 400 um pw2nd 7.1 nA,
-scratch runs of 2026-12-21). With 400 um of pd2nw the block read 27.2 nA at
-ss. The pd2nw primary therefore has 160 um of perimeter in wide fingers,
-which keep its area, and the pd2nw secondary 20 um, for about 8.8 nA together.
-The primaries carry 1.33 A / 400 um = 3.3 mA (pw2nd) and 1.33 A / 160 um =
+The leakage row (20 nA at tt, ss and ff; it fails at ff, 3.6 V and 125 C)
+sets the pd2nw clamps, and the zap the pw2nd. At ss and 125 C the kit's
+pd2nw card leaks 0.049 nA per um of perimeter at 3 V, almost all of it
+through the perimeter, and the pw2nd about 0.018 nA per um, area included
+(a 400 um pd2nw read 19.4 nA and a 400 um pw2nd 7.1 nA, scratch runs of
+2026-12-21). With 400 um of pd2nw the block read 27.2 nA at ss. The pd2nw
+primary therefore has 160 um of perimeter in wide fingers, which keep its
+area, and the pd2nw secondary 20 um, for about 8.8 nA together. The
+primaries carry 1.33 A / 400 um = 3.3 mA (pw2nd) and 1.33 A / 160 um =
 8.3 mA (pd2nw) per um of perimeter at the peak. The kit's diode cards give
 them a series resistance of 981 ohm um2 / 147.2 um2 = 6.7 ohm (pw2nd) and
 600 ohm um2 / 128 um2 = 4.7 ohm (pd2nw), so at 1.33 A some 6 V to 9 V drop
@@ -633,7 +634,7 @@ The picture is drawn by `make floorplan` from `build/gds/ainpad.gds`.
 | PAD0 to PAD3 | in | met5, over each pad opening | bond pads, 0 V to VDD |
 | SEL0, SEL1 | in | met3, bottom of the mux | channel select, 0 V or VDD; code 2 SEL1 + SEL0 selects channel k |
 | OUT | out | met3, bottom of the mux | selected channel to the modulator's input resistor |
-| VDD | supply | met5 strap, bottom end | 3.3 V nominal |
+| VDD | supply | met5 strap, bottom end | 3.3 V nominal (3.0 V to 3.6 V) |
 | VSS | supply | met5 strap, bottom end | ground |
 
 The block relies on the pad ring's VDD-to-VSS rail clamp, which it does not
@@ -654,11 +655,12 @@ high for each code, so exactly one gate conducts.
 | 1 0 | SEL1, SEL0B | 2 |
 | 1 1 | SEL1, SEL0 | 3 |
 
-The gate is sized for the on-resistance row (500 ohm, stretch) at ss, where
-it is worst. DC sweeps of one gate alone on the schematic (tt at 3.3 V and
-27 C, ss at 3.0 V and 125 C, ff at 3.6 V and -40 C, 10 uA through it, the
-input from 0 V to VDD, scratch runs of 2026-12-21) read the worst resistance
-near mid-rail at each corner:
+The gate is sized for the on-resistance row (500 ohm, stretch) at ss, the
+worst of the three corners. At ss, 3.0 V and -40 C it fails the row. DC
+sweeps of one gate alone on the schematic (tt at 3.3 V and 27 C, ss at
+3.0 V and 125 C, ff at 3.6 V and -40 C, 10 uA through it, the input from
+0 V to VDD, scratch runs of 2026-12-21) read the worst resistance near
+mid-rail at each corner:
 
 | nfet / pfet W (um) | tt (ohm) | ss (ohm) | ff (ohm) |
 |---|---|---|---|
@@ -670,10 +672,9 @@ near mid-rail at each corner:
 The block extracted with resistance adds the mux's wiring: at 24 um and
 48 um it read 488 ohm at ss (a sign-off run of 2026-12-21 on commit
 1886d5b, with the block extracted with resistance, not kept), where the gate
-alone reads 441 ohm, which left 2 % of the row. 28 um and 56 um read 427 ohm, which leaves 15 % for the
-spread that the three corners do not cover, where each micrometre more adds
-junction and gate capacitance to the selected pad and to OUT, which the
-input capacitance row bounds.
+alone reads 441 ohm, which left 2 % of the row. 28 um and 56 um read
+427 ohm at ss. Each micrometre more adds junction and gate capacitance to
+the selected pad and to OUT, which the input capacitance row bounds.
 
 Inside the mux each slice keeps its nets on met4 tracks above its rings,
 and the shared nets (OUT, SEL0, SEL0B, SEL1, SEL1B, VDD, VSS) run on met3
@@ -713,6 +714,10 @@ LVS and extraction of every cell and measured:
 | input_capacitance (stretch) | 1.0 pF | 0.864 pF | 0.926 pF | 0.822 pF |
 | mux_ron (stretch) | 500 ohm | 299.4 ohm | 426.7 ohm | 212.4 ohm |
 | input_leakage | 20 nA | 0.259 nA | 15.49 nA | 0.181 nA |
+
+The block fails mux_ron at ss, 3.0 V and -40 C, and input_leakage at ff,
+3.6 V and 125 C, crossings of the supply and temperature ranges that these
+three corners do not visit.
 
 | Cell | Area (um2) | Wiring (fF) |
 |---|---|---|
